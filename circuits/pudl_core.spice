@@ -7,7 +7,7 @@
 
 .subckt pudl_core vdd vss vout fb vref n1 bin ib_ea ib_buf
 
-XEA    vdd vss vref fb n1 vout ib_ea adapt     pudl_ea
+XEA    vdd vss vref fb n1 vout ib_ea adapt dd  pudl_ea
 XBUF   vdd vss bin gate sense ib_buf adapt     pudl_buffer
 XPASS  vdd gate vout sense                     pudl_pass
 

@@ -2,7 +2,7 @@
 * pudl_ea.spice  Load-scaled folded-cascode error amplifier
 * ============================================================================
 
-.subckt pudl_ea vdd vss vref fb n1 vout ib adapt
+.subckt pudl_ea vdd vss vref fb n1 vout ib adapt dd
 
 * ----------------------------------------------------------------------------
 * Fixed references from the 1 uA bias sink
@@ -77,7 +77,8 @@ XMPLC2 n1    vpl   p2    vdd   sg13_hv_pmos w=20u  l=0.5u ng=2 ad=8p  as=8p    p
 * While vdd ramps, 1 pF passes C*dvdd/dt into the NMOS diode, and a gain of 10
 * sources Cm*dvdd/dt into n1, so n1 and the gate rise with vdd and the pass
 * device does not overdrive vout. With a steady supply every device is off.
-XCD    vdd   dd    cap_cmim w=26u l=26u
+* dd is the top plate and a port, so benches can start it after extraction.
+XCD    dd    vdd   cap_cmim w=26u l=26u
 XMDD   dd    dd    vss   vss   sg13_hv_nmos w=1u   l=2u ng=1 ad=0.4p  as=0.4p  pd=3.6u  ps=3.6u
 XMDM   dm    dd    vss   vss   sg13_hv_nmos w=5u   l=2u ng=1 ad=2p    as=2p    pd=11.6u ps=11.6u
 XMDP   dm    dm    vdd   vdd   sg13_hv_pmos w=1u   l=2u ng=1 ad=0.4p  as=0.4p  pd=3.6u  ps=3.6u
@@ -86,14 +87,15 @@ XMDO   n1    dm    vdd   vdd   sg13_hv_pmos w=2u   l=2u ng=1 ad=0.8p  as=0.8p  p
 * ----------------------------------------------------------------------------
 * Miller capacitor, 10 pF from n1 to vout in 29 um units
 * ----------------------------------------------------------------------------
-* about 1.25 pF a unit, eight for 10 pF
-XCM1   vout  n1    cap_cmim w=29u l=29u
-XCM2   vout  n1    cap_cmim w=29u l=29u
-XCM3   vout  n1    cap_cmim w=29u l=29u
-XCM4   vout  n1    cap_cmim w=29u l=29u
-XCM5   vout  n1    cap_cmim w=29u l=29u
-XCM6   vout  n1    cap_cmim w=29u l=29u
-XCM7   vout  n1    cap_cmim w=29u l=29u
-XCM8   vout  n1    cap_cmim w=29u l=29u
+* about 1.25 pF a unit, eight for 10 pF; n1 on the top plate (first terminal)
+* as drawn, so the bottom plate and its parasitic load sit on vout
+XCM1   n1    vout  cap_cmim w=29u l=29u
+XCM2   n1    vout  cap_cmim w=29u l=29u
+XCM3   n1    vout  cap_cmim w=29u l=29u
+XCM4   n1    vout  cap_cmim w=29u l=29u
+XCM5   n1    vout  cap_cmim w=29u l=29u
+XCM6   n1    vout  cap_cmim w=29u l=29u
+XCM7   n1    vout  cap_cmim w=29u l=29u
+XCM8   n1    vout  cap_cmim w=29u l=29u
 
 .ends pudl_ea

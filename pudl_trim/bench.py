@@ -81,7 +81,7 @@ Rkeep  vout  0  12k
 Iload  vout  0  %(load)g
 X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
 * the slew aid's diode node starts at its steady state
-.nodeset v(vout)=1.2 v(x1.xopen.xcore.xea.dd)=0
+.nodeset v(vout)=1.2 v(x1.xopen.xcore.dd)=0
 .control
 op
 let reading = v(vout)
@@ -96,7 +96,7 @@ Rkeep  vout  0  12k
 Iload  vout  0  0
 X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
 * the slew aid's diode node starts at its steady state
-.nodeset v(vout)=1.2 v(x1.xopen.xcore.xea.dd)=0
+.nodeset v(vout)=1.2 v(x1.xopen.xcore.dd)=0
 .control
 %(pins)s
 * 12 kOhm carries 0.1 mA; the sink adds up to 19.9 mA
