@@ -225,3 +225,70 @@ pass device is over- or under-driven for the length of the edge. A 10 pF
 capacitor from vdd to n1 moved n1 with half of the edge but gave 1.50 V and
 raised the 1 to 20 mA undershoot from 146 to 367 mV at tt, so it was not
 kept. The row line_step_peak stays in signoff/pending.
+
+9. Recovery from dropout
+========================
+
+The recovery bench powers the regulator up, lets the supply sag and return to
+the corner's level, and reads vout, n1 and the pass gate before the sag, at the
+end of the hold, and at the highest vout after the return. It runs five sags
+(1.0, 1.5 and 2.0 V, held 5 or 20 us, returning in 1 or 10 us) at 12 kOhm and
+at 60 Ohm. The project row recovery_peak holds the highest vout to 1.32 V. It
+is not met: 1.925 V at tt, 2.102 V at fast_hot and 1.353 V at slow_cold
+(``signoff sim signoff/pudl.toml recovery`` at each corner, schematic).
+
+The table below gives the worst case at tt, 12 kOhm, the sag to 1.5 V held
+20 us with a 1 us return.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 20
+
+   * - Instant
+     - vout
+     - n1
+     - gate
+   * - Before the sag (vdd 2.5 V)
+     - 1.199 V
+     - 1.525 V
+     - 1.971 V
+   * - End of the hold (vdd 1.5 V)
+     - 1.199 V
+     - 0.498 V
+     - 0.966 V
+   * - Peak, 1.1 us after the return began
+     - 1.925 V
+     - 1.488 V
+     - 1.940 V
+
+The regulator still regulates at 1.5 V and 0.1 mA, but the loop holds the pass
+device's source-gate voltage, so n1 and the gate follow the supply down by
+about 1 V. When the supply returns at 1 V/us, n1 climbs through Cm at the
+tail's slew rate with the supply-ramp slew aid's help, and the pass device is
+overdriven by most of the edge for about a microsecond. It charges 500 pF to
+1.9 V, and only the 12 kOhm load and the divider discharge it afterwards,
+because the regulator cannot sink current. In a true dropout (sag to 1.0 V)
+the amplifier rails n1 to 0.13 V at tt and 0.30 V at fast_hot, and the peak
+is 1.448 V at tt and 2.102 V at fast_hot, where the fast pass device keeps
+vout at 0.99 V during the sag and follows the supply up on the return. The
+10 us returns peak at 1.33 V or less at every corner, and 20 mA (60 Ohm)
+peaks at 1.28 V or less, because that load discharges vout within the edge.
+
+The case shares its mechanism with the line-step peak (note 8): the pass gate
+is referred to n1, not to the supply, so every fast rise of the supply
+overdrives the pass device at light load. The waveforms point to three answers
+that carry no standing current, to be weighed with the release, line-step and
+wake-up rows (light-load transients in the plan):
+
+- A dropout clamp that keeps n1 within about one pass source-gate drop plus
+  one follower drop of the supply, so that n1 cannot fall to its lowest level
+  while the supply is low. It conducts only when the amplifier rails.
+- Re-arming the soft start after a dip: a supply detector that pulls n1 and
+  the gate to vdd when the supply falls below about 1.6 V and releases them
+  slowly, so vout comes back as at power-up.
+- A supply-edge path that couples the rising supply onto n1 with a gain of
+  one, which the present slew aid (1 pF into a diode, gain 10) gives only
+  above its diode's dead zone.
+
+Each changes the core, so it is drawn into the room left beside the buffer
+and reviewed before it is built.

@@ -179,3 +179,32 @@ standing load, and found them closing.
        fingers (400 in all), so the fingers are of one size at 1:100. The
        spread of the four fingers through the array is a layout task.
      - core_layout (pending)
+
+5. Recovery from dropout
+========================
+
+A later reading of the landed regulator found the case below. It was
+simulated with the recovery bench before it was accepted. No circuit was
+changed for it yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RD1
+     - 0.1 mA (12 kOhm), supply sagging from the corner's level to 1.5 V for
+       20 us and back in 1 us: n1 and the pass gate follow the supply down,
+       and on the return the pass device is overdriven until n1 has climbed
+       about 1 V. Simulated: vout peaks at 1.925 V at tt and 2.102 V at
+       fast_hot (sag to 1.0 V there), against the 1.32 V start-up ceiling
+       that a digital domain also needs after a dip.
+     - serious
+     - Open. A remedy that carries no standing current belongs with the
+       light-load transients (release, supply edge, wake-up); the design
+       notes, Section 9, give the waveforms and the candidates.
+     - recovery.peak_v, own row recovery_peak (pending)
