@@ -1,37 +1,59 @@
-PUDL buffer step: super source follower with the pass array
+PUDL buffer step: super source follower of the core into the pass array
 * ============================================================================
-* buffer_step.sp  Super source follower step, bandwidth and currents
+* buffer_step.sp  Super source follower step, bandwidth and core current
 * ============================================================================
 
-* supplies and output
+.include circuits/pudl_bias.spice
+.include circuits/pudl_core.spice
+
+* ----------------------------------------------------------------------------
+* Supply, output and reference as the regulator sees them
+* ----------------------------------------------------------------------------
 Vdd     vdd_s  0      {vdd}
 Rdd     vdd_s  vdd    1
 Vout    vout_s 0      1.2
 Rout    vout_s vout   1
 Cout    vout   0      500p
-Iib     ib     0      1u
+Vrefs   vref_s 0      0.6
+Rref    vref_s vref   20k
+Cref    vref   0      1p
+* fb from the divider's Thevenin source, about 60 kOhm at 0.6 V
+Vfb     fb_s   0      0.6
+Rfb     fb_s   fb     60k
 
-* amplifier stand-in: level, 10 mV step, 100 ohm and 50 fF
+* ----------------------------------------------------------------------------
+* Bias from the bias generator, its divider output into the divider's diode
+* ----------------------------------------------------------------------------
+XBIAS   vdd    0      ib_ea  ib_buf ib_div  pudl_bias
+XMDIV   ib_div ib_div vdd    vdd    sg13_hv_pmos w=10u l=4u ng=1 ad=4p as=4p pd=21.6u ps=21.6u
+
+* ----------------------------------------------------------------------------
+* Buffer input: level and 10 mV step through 1 kOhm
+* ----------------------------------------------------------------------------
+* The 1 kOhm is about the impedance of Cm into the held vout over the buffer's
+* 10 to 50 MHz band; the amplifier's own output resistance (megohms) has no
+* part there, and through it a 10 mV step would take tens of microseconds.
+* The step runs twice: with n1 joined to bin, so the amplifier's output and Cm
+* load the buffer input as in the loop, and with n1 held apart at the level
+* through its own 1 kOhm, so the step reaches the follower unfiltered.
 Vbin    bin_l  0      dc 1 ac 1
 Vstep   bin_s  bin_l  dc 0 pulse(0 10m 1u 1n 1n 1 2)
-Rbin    bin_s  bin    100
-XCbin   bin    0      cparasitic c=50f
+Rbin    bin_s  bin    1k
+Rjoin   n1     bin    1
+Rhold   n1     bin_l  1g
 
-* cells, with ammeters on the buffer supply and the sense line
-Vbm     vdd    vddb   0
-Vsm     senp   sense  0
-XBUF    vddb   0      bin    gate   sense  ib     adapt  pudl_buffer
-XPASS   vdd    gate   vout   senp   pudl_pass
+* ammeter on the core supply
+Vcm     vdd    vddc   0
+XCORE   vddc   0      vout   fb     vref   n1     bin    ib_ea  ib_buf  pudl_core
 
-* adapt load, the error amplifier's 20u/1u diode
-Vam     vdd    vdda   0
-XMAL    adapt  adapt  vdda   vdda   sg13_hv_pmos w=20u l=1u ng=5 ad=8p as=8p pd=48u ps=48u
+* the slew aid's diode node carries no current on a steady supply
+.nodeset v(xcore.dd)=0
 
 .control
-save v(bin) v(gate) v(bin_l) v(adapt) i(Vout) i(Vbm) i(Vsm) i(Vam)
+save v(bin) v(gate) v(bin_l) v(xcore.gate) i(Vout) i(Vcm)
 
-* bin level for each load
-dc Vbin 0.2 2.7 5m
+* bin level for each load, swept down from the cut-off end
+dc Vbin 2.7 0.2 -5m
 let ipass = i(Vout)
 let level_light = -1
 let level_heavy = -1
@@ -59,62 +81,70 @@ while $point lt 2
 
   * loop response
   ac dec 40 10k 10g
-  let gain_db = db(v(gate) / v(bin))
+  let gain_db = db(v(xcore.gate) / v(bin))
   let level_3db = gain_db[0] - 3
   let bw = -1
   meas ac bw when gain_db=level_3db fall=1
   set bw_mhz = "$&bw"
 
-  * 10 mV step, idle currents before it
-  tran 0.2n 3u 0 0.5n
-  let idle = -1
-  let iadapt = -1
-  let isense = -1
-  let ipass = -1
-  let peak = -1
-  let vadapt = -1
-  let before = -1
-  let after = -1
-  meas tran idle avg i(Vbm) from=0.5u to=1u
-  meas tran iadapt avg i(Vam) from=0.5u to=1u
-  meas tran vadapt avg v(adapt) from=0.5u to=1u
-  meas tran isense avg i(Vsm) from=0.5u to=1u
-  meas tran ipass avg i(Vout) from=0.5u to=1u
-  meas tran before avg v(gate) from=0.5u to=1u
-  meas tran after avg v(gate) from=2.5u to=3u
-  meas tran peak max v(gate) from=1u to=3u
-  let bw = $bw_mhz
-  if (idle lt 0) or (iadapt lt 0) or (isense lt 0) or (bw lt 0) or (ipass lt 0) or (peak lt 0) or (vadapt lt 0) or (before lt 0) or (after lt 0)
-    echo "error: a measure failed"
-    quit 1
+  * 10 mV step, with n1 joined to bin and then held apart
+  set excess = 0
+  foreach joined 1 0
+    let isjoined = $joined
+    if isjoined eq 1
+      set drive = joined
+      alter Rjoin = 1
+      alter Rhold = 1g
+    else
+      set drive = apart
+      alter Rjoin = 1g
+      alter Rhold = 1k
+    end
+    tran 0.2n 3u 0 0.5n
+    let icore = -1
+    let ipass = -1
+    let peak = -1
+    let before = -1
+    let after = -1
+    meas tran icore avg i(Vcm) from=0.5u to=1u
+    meas tran ipass avg i(Vout) from=0.5u to=1u
+    meas tran before avg v(xcore.gate) from=0.5u to=1u
+    meas tran after avg v(xcore.gate) from=2.5u to=3u
+    meas tran peak max v(xcore.gate) from=1u to=3u
+    let bw = $bw_mhz
+    if (icore lt 0) or (bw lt 0) or (ipass lt 0) or (peak lt 0) or (before lt 0) or (after lt 0)
+      echo "error: a measure failed"
+      quit 1
+    end
+    if abs(ipass / $load - 1) gt 0.05
+      echo "error: pass current off its target with n1 $drive"
+      quit 1
+    end
+    let rise = after - before
+    if rise lt 2m
+      echo "error: gate did not follow the step with n1 $drive"
+      quit 1
+    end
+    let over = 100 * (peak - after) / rise
+    let over = over * (over gt 0)
+    echo "load $load, n1 $drive: overshoot $&over %"
+    if over gt $excess
+      set excess = "$&over"
+    end
   end
-  if abs(ipass / $load - 1) gt 0.05
-    echo "error: pass current off its target"
-    quit 1
-  end
-  let rise = after - before
-  if rise lt 2m
-    echo "error: gate did not follow the step"
-    quit 1
-  end
-  let excess = 100 * (peak - after) / rise
-  let excess = excess * (excess gt 0)
+  alter Rjoin = 1
+  alter Rhold = 1g
   let bw = bw / 1e6
-  let idle = idle * 1e6
-  let iadapt = iadapt * 1e6
-  let isense = isense * 1e6
+  let excess = $excess
+  let iq = (icore - ipass) * 1e6
   if $point eq 0
     set overshoot_0 = "$&excess"
     set bw_0 = "$&bw"
-    set ibuf_0 = "$&idle"
-    set adapt_0 = "$&iadapt"
-    set sense_0 = "$&isense"
+    set iq_0 = "$&iq"
   else
     set overshoot_1 = "$&excess"
     set bw_1 = "$&bw"
-    set ibuf_1 = "$&idle"
-    set adapt_1 = "$&iadapt"
-    set sense_1 = "$&isense"
+    set iq_1 = "$&iq"
   end
   let next = $point + 1
   set point = "$&next"
@@ -129,12 +159,8 @@ echo "overshoot_light_pct = $overshoot_0"
 echo "overshoot_heavy_pct = $overshoot_1"
 echo "bw_light_mhz = $bw_0"
 echo "bw_heavy_mhz = $bw_1"
-echo "ibuf_light_ua = $ibuf_0"
-echo "ibuf_heavy_ua = $ibuf_1"
-echo "adapt_light_ua = $adapt_0"
-echo "adapt_heavy_ua = $adapt_1"
-echo "sense_light_ua = $sense_0"
-echo "sense_heavy_ua = $sense_1"
+echo "core_light_ua = $iq_0"
+echo "core_heavy_ua = $iq_1"
 echo "bin_light_v = $level_0"
 echo "bin_heavy_v = $level_1"
 .endc
