@@ -52,7 +52,7 @@ SPACING_RULES = [
 SEARCH_UM = 2.0
 
 # The tie reach is a 256-gon inscribed in the circle, which reads at most
-# 0.008 um long at 20 um, and the bisection stops within 2 nm.
+# 2 nm long at 20 um, and the bisection stops within 2 nm more.
 CIRCLE_POINTS = 256
 BISECTION_UM  = 0.002
 
