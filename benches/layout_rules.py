@@ -160,6 +160,8 @@ def tie_distance(flat):
 # -----------------------------------------------------------------------------
 
 def lines(region):
+    # The property must be a dict. A bare integer is read as the id of a
+    # property set that does not exist, and KLayout crashes on it.
     tagged = db.Region()
     for index, polygon in enumerate(region.each()):
         tagged.insert(db.PolygonWithProperties(polygon, {"line": index}))
