@@ -67,10 +67,14 @@ def worst_error_mv(lowest_v: float, highest_v: float, nominal_v: float = NOMINAL
     return 1000 * max(abs(lowest_v - nominal_v), abs(highest_v - nominal_v))
 
 
+class Fallback(RuntimeError):
+    pass
+
+
 def check_log(text: str, name: str) -> None:
     """Fail a run whose operating point came from ngspice's transient fallback."""
     if FALLBACK.lower() in text.lower():
-        raise RuntimeError(f"{name}: an operating point came from ngspice's transient "
+        raise Fallback(f"{name}: an operating point came from ngspice's transient "
                            f"fallback ('{FALLBACK}' in its log), so it is no DC solution")
 
 
@@ -116,6 +120,49 @@ def string_nodesets(netlist: str, vout_v: float = NOMINAL_V, path: str = DIVIDER
 
 
 # =============================================================================
+# Start values from the reading
+# =============================================================================
+
+# Sources, trim pins and the nodes that the code moves keep no start value,
+# because the sweeps run at other supplies and codes than the reading.
+UNSET = re.compile(rf"^(vsup|vrefs|t[0-3]s|trim[0-3]|{re.escape(DIVIDER_PATH)}\.(s[0-3]n?|n[0-2]_\d+))$")
+
+
+def operating_point(raw: str) -> dict[str, float]:
+    """Node voltages of a one-point ASCII raw file."""
+    head, found, values = raw.partition("\nValues:\n")
+    if not found:
+        raise ValueError("the raw file has no values")
+    match = re.search(r"(?m)^No\. Variables:\s*(\d+)\s*$", head)
+    points = re.search(r"(?m)^No\. Points:\s*(\d+)\s*$", head)
+    if not match or not points or int(points.group(1)) != 1:
+        raise ValueError("the raw file is not one operating point")
+    count = int(match.group(1))
+    names = [line.split()[1] for line in head.partition("\nVariables:\n")[2].strip().splitlines()]
+    numbers = values.split()
+    if len(names) != count or len(numbers) != count + 1 or numbers[0] != "0":
+        raise ValueError("the raw file's variables and values do not agree")
+
+    voltages = {}
+    for name, text in zip(names, numbers[1:]):
+        node = re.fullmatch(r"v\((.+)\)", name)
+        if not node or "#" in name:
+            continue
+        value = float(text)
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is not finite")
+        voltages[node.group(1)] = value
+    if not voltages:
+        raise ValueError("the raw file holds no node voltage")
+    return voltages
+
+
+def solution_nodesets(voltages: dict[str, float]) -> list[str]:
+    return [f".nodeset v({node})={value:.6g}" for node, value in voltages.items()
+            if not UNSET.match(node)]
+
+
+# =============================================================================
 # Decks
 # =============================================================================
 
@@ -125,14 +172,16 @@ Vrefs  vrefs 0  0.6
 Rkeep  vout  0  12k
 Iload  vout  0  %(load)g
 X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
-
-* slew aid's diode node at its steady state
-.nodeset v(vout)=1.2 v(x1.xopen.xcore.dd)=0
 """
+
+# slew aid's diode node at its steady state
+READING_STARTS = [".nodeset v(vout)=1.2", ".nodeset v(x1.xopen.xcore.dd)=0"]
 
 READING = """
 .control
 op
+set filetype=ascii
+write reading_op.raw
 let reading = v(vout)
 echo "reading_v = $&reading"
 .endc
@@ -210,7 +259,9 @@ def main() -> int:
         return 2
 
     try:
-        starts = string_nodesets(netlist.read_text())
+        starts = READING_STARTS + string_nodesets(netlist.read_text())
+        raw = folder / "reading_op.raw"
+        raw.unlink(missing_ok=True)
 
         # reading at code 0, 10 mA, 2.5 V and 27 C
         reading_path = folder / "reading_header.spice"
@@ -220,11 +271,21 @@ def main() -> int:
                                                  CIRCUIT % {"load": load}, starts, READING))
         reading = figure(text, "reading_v")
         result = pick(reading)
+        solution = solution_nodesets(operating_point(raw.read_text()))
 
         # code 0 and the picked code at the point's temperature and supply
+        # Newton from either start set alone missed the first point on a few
+        # seeds at ss, -40 C, so the string's start values are tried second.
         pins = pin_sources(result.pins, vdd).strip()
-        text = simulate(folder, "sweep", deck("PUDL load sweeps at code 0 and trimmed", header, netlist,
-                                               CIRCUIT % {"load": 0}, starts, SWEEP % {"pins": pins}))
+        for attempt, (name, nodesets) in enumerate((("sweep", solution), ("sweep_string", starts)), 1):
+            try:
+                text = simulate(folder, name, deck("PUDL load sweeps at code 0 and trimmed", header, netlist,
+                                                   CIRCUIT % {"load": 0}, nodesets, SWEEP % {"pins": pins}))
+                break
+            except Fallback as problem:
+                print(f"note: {problem}", file=sys.stderr)
+                if attempt == 2:
+                    raise
         untrimmed = sweep_error_mv(text, "untrimmed")
         trimmed = sweep_error_mv(text, "trimmed")
     except (OSError, ValueError, RuntimeError) as problem:
@@ -234,6 +295,7 @@ def main() -> int:
     print(f"reading_v = {reading:.6f}")
     print(f"code = {result.code}")
     print(f"clamped = {int(result.clamped)}")
+    print(f"sweep_start = {attempt}")
     print(f"untrimmed_mv = {untrimmed:.4f}")
     print(f"error_mv = {trimmed:.4f}")
     return 0

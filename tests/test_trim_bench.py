@@ -148,6 +148,39 @@ def test_netlist_without_divider_fails():
         bench.string_nodesets(text)
 
 
+# start values from the reading's solution
+
+def test_operating_point_known_answer():
+    voltages = bench.operating_point((CASES / "trim_op.raw").read_text())
+    assert voltages["vout"] == pytest.approx(1.20097)
+    assert voltages["x1.xopen.xdiv.nu5"] == pytest.approx(0.94)
+    assert voltages["x1.xopen.xcore.dd"] == pytest.approx(1.25e-3)
+    assert not any("#" in node for node in voltages)
+
+
+def test_solution_nodesets_leave_out_sources_and_code_nodes():
+    lines = bench.solution_nodesets(bench.operating_point((CASES / "trim_op.raw").read_text()))
+    assert lines == [
+        ".nodeset v(vout)=1.20097",
+        ".nodeset v(x1.xopen.xdiv.nu5)=0.94",
+        ".nodeset v(x1.xopen.xcore.dd)=0.00125",
+    ]
+
+
+@pytest.mark.parametrize("old, new", [
+    ("No. Variables: 9", "No. Variables: 8"),
+    ("No. Points: 1", "No. Points: 2"),
+    ("Values:\n", "Value:\n"),
+    ("\t9.400000000000000e-01\n", ""),
+    ("\t9.400000000000000e-01\n", "\tnan\n"),
+])
+def test_garbled_raw_fails(old, new):
+    text = (CASES / "trim_op.raw").read_text()
+    assert old in text
+    with pytest.raises(ValueError):
+        bench.operating_point(text.replace(old, new))
+
+
 # pins of the picked code
 
 def test_pin_sources_follow_code_sign():
