@@ -53,7 +53,8 @@ def read_values(text: str) -> dict:
         values[record["row"]][key] = value
 
     if not values[TRIMMED]:
-        raise ValueError(f"the values file holds no {TRIMMED} row")
+        raise ValueError(f"the values file holds no {TRIMMED} value; signoff lists none "
+                         f"when a run of the row gave no value")
     if values[TRIMMED].keys() != values[UNTRIMMED].keys():
         missing = sorted(values[TRIMMED].keys() ^ values[UNTRIMMED].keys())
         raise ValueError(f"the two trim rows cover different points, first {missing[0]}")
