@@ -10,13 +10,19 @@ Rsup  sx   vdd  1
 
 Xbias vdd 0 ib_ea ib_buf ib_div pudl_bias
 
-* next-stage diodes with series ammeters
+* next-stage input diodes with series ammeters
+* amplifier XMPB, buffer XMPB and divider XMPD, each as drawn in its block
 Vea   lea  ib_ea  0
 Vbuf  lbuf ib_buf 0
 Vdiv  ldiv ib_div 0
-XLea  lea  lea  vdd vdd sg13_hv_pmos w=4u l=4u ad=1.6p as=1.6p pd=9.6u ps=9.6u
-XLbuf lbuf lbuf vdd vdd sg13_hv_pmos w=4u l=4u ad=1.6p as=1.6p pd=9.6u ps=9.6u
-XLdiv ldiv ldiv vdd vdd sg13_hv_pmos w=4u l=4u ad=1.6p as=1.6p pd=9.6u ps=9.6u
+XLea  lea  lea  vdd vdd sg13_hv_pmos w=4u  l=4u ng=2 ad=1.6p as=1.6p pd=9.6u  ps=9.6u
+XLbuf lbuf lbuf vdd vdd sg13_hv_pmos w=4u  l=1u ng=1 ad=1.6p as=1.6p pd=9.6u  ps=9.6u
+XLdiv ldiv ldiv vdd vdd sg13_hv_pmos w=10u l=4u ng=1 ad=4p   as=4p   pd=21.6u ps=21.6u
+
+* wire loads of the bias lines, as in pudl_open
+XWea  ib_ea  0  cparasitic c=30f
+XWbuf ib_buf 0  cparasitic c=30f
+XWdiv ib_div 0  cparasitic c=30f
 
 .save i(Vidd) i(Vea) i(Vbuf) i(Vdiv)
 

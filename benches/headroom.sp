@@ -5,47 +5,50 @@ PUDL headroom: amplifier swing, pass drive and pass cut-off
 
 .include circuits/pudl_core.spice
 
-* supply ramp behind 1 ohm of feed; the states are read after it settles
-Vsup   vsup  0     pwl(0 0 1u 0 11u {vdd})
-Rsup   vsup  vdd   1
-
-* bias generator, its divider output loaded by the divider's own diode
-XBIAS  vdd   0     ib_ea ib_buf ib_div pudl_bias
-XLDIV  ib_div ib_div vdd vdd sg13_hv_pmos w=10u l=4u ng=1 ad=4p as=4p pd=21.6u ps=21.6u
-
-* reference and feedback forced, and vout held at 1.2 V through 1 ohm, all
-* ramped with the supply so that no junction is forward biased at the start
-.param fbin=0.55 binmode=0 binlevel=0.25
+* ----------------------------------------------------------------------------
+* Shared drive
+* ----------------------------------------------------------------------------
+* Reference, feedback and output levels ramp with the supply, so no junction is
+* forward biased at the start and the first point needs no transient fallback.
+.param fbin=0.55 binlevel=0.25
 .option method=gear
+Vsup   vsup  0     pwl(0 0 1u 0 11u {vdd})
 Vref   vref  0     pwl(0 0 1u 0 11u 0.6)
 Vfb    fb    0     pwl(0 0 1u 0 11u {fbin})
-Vout   vouts 0     pwl(0 0 1u 0 11u 1.2)
-Rout   vouts vout  1
-Cload  vout  0     500p
 
-* buffer input joined to n1 (binmode=0) or forced to binlevel (binmode=1)
-Bbin   bin   0     v = {binmode} * {binlevel} + (1 - {binmode}) * v(n1)
+* ----------------------------------------------------------------------------
+* Joined core: n1 and bin on one net (swing and cut-off)
+* ----------------------------------------------------------------------------
+RsupJ  vsup  vddj  1
+XBIASJ vddj  0     ibeaj ibbufj ibdivj pudl_bias
+XLDIVJ ibdivj ibdivj vddj vddj sg13_hv_pmos w=10u l=4u ng=1 ad=4p as=4p pd=21.6u ps=21.6u
+VoutJ  voutsj 0    pwl(0 0 1u 0 11u 1.2)
+RoutJ  voutsj voutj 1
+CloadJ voutj 0     500p
+XCOREJ vddj  0     voutj fb    vref  n1j   n1j   ibeaj ibbufj pudl_core
 
-XCORE  vdd   0     vout  fb    vref  n1    bin   ib_ea ib_buf pudl_core
+* ----------------------------------------------------------------------------
+* Driven core: bin from a bench source through 10 kOhm, n1 left to the amplifier
+* ----------------------------------------------------------------------------
+RsupD  vsup  vddd  1
+XBIASD vddd  0     ibead ibbufd ibdivd pudl_bias
+XLDIVD ibdivd ibdivd vddd vddd sg13_hv_pmos w=10u l=4u ng=1 ad=4p as=4p pd=21.6u ps=21.6u
+Vbin   bins  0     pwl(0 0 1u 0 11u {binlevel})
+Rbin   bins  bind  10k
+VoutD  voutsd 0    pwl(0 0 1u 0 11u 1.2)
+RoutD  voutsd voutd 1
+CloadD voutd 0     500p
+XCORED vddd  0     voutd fb    vref  n1d   bind  ibead ibbufd pudl_core
 
 .control
-let caseno = 0
-* states 1, 2 and 3: lowest drive, drive at bin = 0.25 V, cut-off
-foreach state 1 2 3
-  if $state = 1
-    * fb 50 mV below vref: the amplifier drives n1 and the gate to their lowest
+* run 1: fb 50 mV below vref, lowest swing on the joined core, drive at
+* bin = 0.25 V on the driven one; run 2: fb 50 mV above vref, cut-off
+foreach run 1 2
+  if $run = 1
     alterparam fbin=0.55
-    alterparam binmode=0
   end
-  if $state = 2
-    * buffer input at 0.25 V, the level the pass array is sized at
-    alterparam fbin=0.55
-    alterparam binmode=1
-  end
-  if $state = 3
-    * fb 50 mV above vref: the amplifier lifts n1 and the buffer the gate
+  if $run = 2
     alterparam fbin=0.65
-    alterparam binmode=0
   end
   reset
   tran 50n 200u
@@ -54,31 +57,44 @@ foreach state 1 2 3
   let n1mid = -999
   let gend = -999
   let ipass = -999
-  meas tran n1end avg v(n1) from=190u to=200u
-  meas tran n1mid avg v(n1) from=140u to=150u
-  meas tran gend avg v(xcore.gate) from=190u to=200u
-  meas tran ipass avg i(Vout) from=190u to=200u
+  let gdrive = -999
+  let dmid = -999
+  let idrive = -999
+  meas tran n1end avg v(n1j) from=190u to=200u
+  meas tran n1mid avg v(n1j) from=140u to=150u
+  meas tran gend avg v(xcorej.gate) from=190u to=200u
+  meas tran ipass avg i(VoutJ) from=190u to=200u
+  meas tran gdrive avg v(xcored.gate) from=190u to=200u
+  meas tran dmid avg v(xcored.gate) from=140u to=150u
+  meas tran idrive avg i(VoutD) from=190u to=200u
   if n1end lt -900 or n1mid lt -900 or gend lt -900 or ipass lt -900
-    echo "ERROR: state $state was not measured"
+    echo "ERROR: run $run was not measured"
+    quit 1
+  end
+  if gdrive lt -900 or dmid lt -900 or idrive lt -900
+    echo "ERROR: run $run was not measured"
     quit 1
   end
   if abs(n1end - n1mid) gt 5m
-    echo "ERROR: n1 still moves in state $state, $&n1mid V to $&n1end V"
+    echo "ERROR: n1 still moves in run $run, $&n1mid V to $&n1end V"
     quit 1
   end
 
   let ima = 1000*ipass
   let iua = 1e6*abs(ipass)
-  if $state = 1
+  let idma = 1000*idrive
+  if $run = 1
+    if abs(gdrive - dmid) gt 5m
+      echo "ERROR: the driven gate still moves, $&dmid V to $&gdrive V"
+      quit 1
+    end
     echo "n1_low_v = $&n1end"
     echo "gate_low_v = $&gend"
     echo "drive_low_ma = $&ima"
+    echo "gate_drive_v = $&gdrive"
+    echo "drive_ma = $&idma"
   end
-  if $state = 2
-    echo "gate_drive_v = $&gend"
-    echo "drive_ma = $&ima"
-  end
-  if $state = 3
+  if $run = 2
     echo "n1_high_v = $&n1end"
     echo "gate_high_v = $&gend"
     echo "cutoff_ua = $&iua"
