@@ -27,13 +27,19 @@ Rt3     q3     trim3  1k
 * divider
 XDUT    vdd    0      vout   fb     ib     trim0  trim1  trim2  trim3  pudl_divider
 
-* error amplifier input device as the fb load
-Vsea    sea    0      1.5
+* error amplifier input pair as the fb load
+* The tail is fed with the amplifier's own tail current, so the pair's source
+* and n-well sit at the level that sets its gate capacitance at the corner.
+* 2 uA is the light-load tail; the flatness is also run at 38.4 uA (20 mA).
+Vrp     vrefp  0      0.6
 Vdea    dea    0      0.3
+Vtl     vtl    0      {vdd}
+Itail   vtl    sea    2u
 XMEA    dea    fb     sea    sea    sg13_hv_pmos w=160u l=0.5u ng=16 ad=64p as=64p pd=345.6u ps=345.6u
+XMEB    dea    vrefp  sea    sea    sg13_hv_pmos w=160u l=0.5u ng=16 ad=64p as=64p pd=345.6u ps=345.6u
 
 .control
-save v(fb) v(vout) v(vdd_s) i(Vdd) i(Vout)
+save v(fb) v(vout) v(vdd_s) v(sea) i(Vdd) i(Vout)
 op
 
 * results live in the const plot, which every later analysis can see
@@ -56,6 +62,10 @@ let open_error_mv = 0
 let open_supply_ua = -1
 let string_ua = -1
 let flatness_db = -1
+let flat_light_db = -1
+let flat_heavy_db = -1
+let tail_light_v = -1
+let tail_heavy_v = -1
 
 * regulated output for every code
 let code = -8
@@ -115,14 +125,25 @@ alter Ropen3 = 1m
 tran 100n 20u
 let string_ua = -1e6 * mean(i(Vout))
 
-* feedback ratio against frequency at code 0
+* feedback ratio against frequency at code 0, light and heavy tail
+op
+let tail_light_v = v(sea)
 ac dec 40 1k 100meg
 let ratio_db = db(v(fb) / v(vout))
 let deviation = abs(ratio_db - ratio_db[0]) * (real(frequency) le 50e6)
-let flatness_db = vecmax(deviation)
+let flat_light_db = vecmax(deviation)
+
+alter Itail dc = 38.4u
+op
+let tail_heavy_v = v(sea)
+ac dec 40 1k 100meg
+let ratio_db = db(v(fb) / v(vout))
+let deviation = abs(ratio_db - ratio_db[0]) * (real(frequency) le 50e6)
+let flat_heavy_db = vecmax(deviation)
+let flatness_db = (flat_light_db gt flat_heavy_db) * flat_light_db + (flat_light_db le flat_heavy_db) * flat_heavy_db
 
 * a figure left at its -1 start value means its analysis failed
-if (open_supply_ua lt 0) or (string_ua lt 0) or (flatness_db lt 0)
+if (open_supply_ua lt 0) or (string_ua lt 0) or (flat_light_db lt 0) or (flat_heavy_db lt 0) or (tail_light_v lt 0) or (tail_heavy_v lt 0)
   echo "error: a figure was not measured"
   quit 1
 end
@@ -134,6 +155,10 @@ echo "open_error_mv = $&open_error_mv"
 echo "open_supply_ua = $&open_supply_ua"
 echo "string_ua = $&string_ua"
 echo "flatness_db = $&flatness_db"
+echo "flatness_light_db = $&flat_light_db"
+echo "flatness_heavy_db = $&flat_heavy_db"
+echo "tail_light_v = $&tail_light_v"
+echo "tail_heavy_v = $&tail_heavy_v"
 .endc
 
 .end

@@ -58,8 +58,9 @@ XRL10  nl10   nl11   vss  rppd w=1u l=40.000u b=0
 XRL11  nl11   vss    vss  rppd w=1u l=40.000u b=0
 
 * feedforward across the upper half
-* Matches the 0.6 pF on the tap (input pair gate, tree, string), so fb/vout stays flat.
-XCF    vout   t8     cap_cmim w=20u l=20u
+* Matches the 0.41 pF on the tap (tree, string, and the input pair's gate with
+* its source at the tail level), so fb/vout stays flat.
+XCF    vout   t8     cap_cmim w=16.5u l=16.5u
 
 * wire load
 XCW1   fb     vss    cparasitic c=30f
