@@ -25,6 +25,7 @@ X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
 
 .control
 let worst = 0
+let dipworst = 0
 foreach pre 0 1
   alterparam vrefpre=$pre
   reset
@@ -35,13 +36,27 @@ foreach pre 0 1
   let lmin = -999
   let hmax = -999
   let hmin = -999
+  let vwake = -999
+  let vdip = -999
   meas tran lmax max v(vout) from=65u to=70u
   meas tran lmin min v(vout) from=65u to=70u
   meas tran hmax max v(vout) from=125u to=130u
   meas tran hmin min v(vout) from=125u to=130u
+  meas tran vwake find v(vout) at=69.9u
+  meas tran vdip min v(vout) from=70u to=125u
   if lmax lt -900 or lmin lt -900 or hmax lt -900 or hmin lt -900
     echo "ERROR: a plateau was not measured"
     quit 1
+  end
+  if vwake lt -900 or vdip lt -900
+    echo "ERROR: the wake-up step was not measured"
+    quit 1
+  end
+
+  * wake-up from 0.1 to 20 mA in 1 us, as a positive dip
+  let dip = 1000*(vwake - vdip)
+  if dip gt dipworst
+    let dipworst = dip
   end
 
   foreach level lmax lmin hmax hmin
@@ -51,6 +66,7 @@ foreach pre 0 1
     end
   end
   echo "plateaus with vref settled=$pre: light $&lmin to $&lmax V, heavy $&hmin to $&hmax V"
+  echo "wake-up with vref settled=$pre: $&vwake V before the step, lowest $&vdip V"
   if $pre = 0
     echo "vout_light_v = $&lmin"
     echo "vout_heavy_v = $&hmin"
@@ -58,6 +74,7 @@ foreach pre 0 1
   destroy all
 end
 echo "error_mv = $&worst"
+echo "wakeup_dip_mv = $&dipworst"
 .endc
 
 .end
