@@ -6,7 +6,7 @@ CONFIG  := signoff/pudl.toml
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all function check test signoff sim clean
+.PHONY: all function check test signoff sim crossings residues clean
 
 # whole regulator from power-up at one corner
 all: function
@@ -27,6 +27,18 @@ test:
 
 signoff:
 	signoff run $(CONFIG)
+
+# shortest bench of each block at the corner crossings, once, outside CI
+CROSSINGS        := ss_hot,ff_cold_low,ss_passive_bcs,ff_passive_wcs
+CROSSING_BENCHES := bias_startup divider headroom function
+
+crossings:
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 \
+		--out build/signoff/crossings
+
+# trim residues per corner and seed from the last sign-off run
+residues:
+	$(PYTHON) scripts/residues.py build/signoff/pudl/spec/values.csv --out build/residues.md
 
 clean:
 	rm -rf build .pytest_cache
