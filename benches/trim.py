@@ -274,8 +274,8 @@ def main() -> int:
         solution = solution_nodesets(operating_point(raw.read_text()))
 
         # code 0 and the picked code at the point's temperature and supply
-        # Newton from either start set alone missed the first point on a few
-        # seeds at ss, -40 C, so the string's start values are tried second.
+        # Either start set alone left the first point to the transient
+        # fallback on a few seeds at -40 C, so the string's values come second.
         pins = pin_sources(result.pins, vdd).strip()
         for attempt, (name, nodesets) in enumerate((("sweep", solution), ("sweep_string", starts)), 1):
             try:
