@@ -30,7 +30,7 @@ signoff:
 
 # shortest bench of each block at the corner crossings, once, outside CI
 CROSSINGS        := ss_hot,ff_cold_low,ss_passive_bcs,ff_passive_wcs
-CROSSING_BENCHES := bias_startup divider headroom function
+CROSSING_BENCHES := bias_startup divider buffer_step headroom function
 
 crossings:
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 \

@@ -10,8 +10,10 @@ fast devices with hot and high supply. The crossings below take the pairings
 that the specification's ranges also allow. Each block's shortest bench was
 run once at every crossing, outside CI, in run C1 (``make crossings``, which
 is ``signoff sim benches/crossings.toml bias_startup divider headroom function
---corner ss_hot,ff_cold_low,ss_passive_bcs,ff_passive_wcs``). Every figure in
-this document is from the schematic, with the kit's estimated wire loads.
+--corner ss_hot,ff_cold_low,ss_passive_bcs,ff_passive_wcs``). The buffer's
+bench was added to the target afterwards and run alone in run C2 (the same
+command with buffer_step only). Every figure in this document is from the
+schematic, with the kit's estimated wire loads.
 
 benches/crossings.toml includes signoff/pudl.toml and adds the crossings as
 corners of its own. Each deck is therefore run with the header that signoff
@@ -146,7 +148,48 @@ by the input pair with its tail fed at 2 uA and at 38.4 uA.
 The code step follows the resistor corner alone, because the string's ratio
 is set by its tapered lengths and contact heads.
 
-4. Amplifier
+4. Buffer
+=========
+
+The buffer was run with the buffer_step bench: pudl_core with the bias
+generator, vout held at 1.2 V behind 1 Ohm with 500 pF, and a 10 mV step into
+bin through 1 kOhm, with n1 joined to bin and held apart. The C0 column is
+from ``signoff sim signoff/pudl.toml buffer_step`` at each corner on the same
+netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_hot
+     - ff_cold_low
+     - ss_passive_bcs
+     - ff_passive_wcs
+     - C0 worst
+   * - Gate overshoot, worst of both loads (%)
+     - at most 20
+     - 7.84
+     - 9.89
+     - 9.75
+     - 7.97
+     - 9.71 (slow_cold)
+   * - Bandwidth at 0.1 mA (MHz)
+     -
+     - 8.31
+     - 13.24
+     - 13.97
+     - 7.82
+     - 11.34 (slow_cold)
+   * - Bandwidth at 20 mA (MHz)
+     -
+     - 159.0
+     - 218.5
+     - 217.1
+     - 160.5
+     - 214.5 (slow_cold)
+
+5. Amplifier
 ============
 
 The amplifier was run with the headroom bench. Its swing and the cut-off are
@@ -185,7 +228,7 @@ held at 0.25 V through 10 kOhm.
      - 0.341
      - 0.337 (fast_hot)
 
-5. Whole regulator
+6. Whole regulator
 ==================
 
 The whole regulator was run with the function bench: a 10 us supply ramp at
@@ -218,7 +261,7 @@ settled first.
      - 416.2
      - 363.3 (fast_hot)
 
-6. Outcome
+7. Outcome
 ==========
 
 Every block works at every crossing, and every row of the sign-off
