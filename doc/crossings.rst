@@ -180,14 +180,14 @@ netlists.
      - 13.24
      - 13.97
      - 7.82
-     - 11.34 (slow_cold)
+     - 9.95 (fast_hot)
    * - Bandwidth at 20 mA (MHz)
      -
      - 159.0
      - 218.5
      - 217.1
      - 160.5
-     - 214.5 (slow_cold)
+     - 162.7 (fast_hot)
 
 5. Amplifier
 ============
