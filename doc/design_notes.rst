@@ -147,6 +147,18 @@ pair, which gives 0.20 dB at tt and 0.91 dB at fast_hot.
 With 4 um long inverters a trim pin at mid-rail drew 7.0 uA at ff, 125 C.
 10 um long inverters draw 2.6 uA.
 
+6.3 Compensation at the real tail level
+---------------------------------------
+
+The first divider bench held the input device's source at 1.5 V, and the
+0.6 pF feedforward capacitor was sized there. With the pair's tail fed at
+2 uA and 38.4 uA, as the amplifier feeds it, the tap carries about 0.41 pF,
+and fb/vout peaked 1.72 dB at tt and 2.04 dB at slow_cold (``signoff sim
+signoff/pudl.toml divider``). The capacitor was made 16.5 um square, which
+gives 0.21, 0.61 and 0.45 dB at tt, slow_cold and fast_hot. The 1 to 20 mA
+undershoot moved from 175.1 to 177.9 mV at fast_hot, and the light-load
+margin from 63.26 to 62.90 degrees.
+
 7. Benches
 ==========
 
@@ -211,6 +223,48 @@ fresh operating points at the two load levels, which converge.
 The start-up bench's own row for the settled reference first compared the
 loop variable ``pre`` as a vector, which ngspice does not know, and the run
 gave no value. The bench copies ``$pre`` into a vector before it compares.
+
+7.7 Trim sweeps from the transient fallback
+-------------------------------------------
+
+11 of 144 trim sweeps and 6 readings found their first operating point only
+through ngspice's transient fallback, mostly at -40 C, and one sweep failed
+inside it (slow_cold, -40 C, 2.25 V, seed 4). The rppd string nodes went
+singular from the default start. At tt, -40 C, 2.75 V, seed 1 the fallback
+point read the trimmed error as 1.66 mV against 1.15 mV from the DC solution.
+The reading now starts from the string's values, and each sweep from the
+reading's solution, then from the string's values. A run whose log still
+shows the fallback fails. All 144 points are DC solutions, three of them from
+the second start (``signoff sim signoff/pudl.toml trim``).
+
+7.8 Untrimmed error from the reading
+------------------------------------
+
+The untrimmed figure was the 27 C reading less 1.2 V, the same at all six
+points of a seed (0.35 to 7.95 mV). It is now the worst error of a code 0
+load sweep at the point's own temperature and supply, in the same ngspice run
+as the trimmed sweep, and spans 0.51 to 9.81 mV.
+
+7.9 Divider bench tail source on the divider's supply
+-----------------------------------------------------
+
+Fed from the divider's own vdd, the bench's 2 uA tail source raised the
+open-pin supply figure from 1.11 to 3.11 uA and moved the open-pin output by
+7 uV. It is now fed from a supply source of its own.
+
+7.10 Buffer step with the amplifier's drive
+-------------------------------------------
+
+The buffer_step bench fed the buffer an ideal 1 uA and drove bin through
+100 Ohm, and gave a worst overshoot of 5.05 % at tt. It now takes its bias
+from pudl_bias and steps bin of pudl_core through 1 kOhm. With n1 joined to
+bin, Cm filters the step and the overshoot is at most 2.6 %; with n1 held
+apart the step reaches the follower unfiltered, and at 20 mA the gate
+overshoots 9.34 % at tt, 9.71 % at slow_cold and 8.20 % at fast_hot
+(``signoff sim signoff/pudl.toml buffer_step`` at each corner). The row takes
+the worse of the two drives. Its first version compared the drive names as
+strings in the control language, which ngspice does not do, so both steps
+ran with the same drive; the loop now runs over a number.
 
 8. Supply steps
 ===============

@@ -180,7 +180,77 @@ standing load, and found them closing.
        spread of the four fingers through the array is a layout task.
      - core_layout (pending)
 
-5. Recovery from dropout
+5. Review of the first landing and of the core floorplan
+=======================================================
+
+The landed regulator was read with its netlists, benches and sign-off logs,
+and the core floorplan with the circuits and the sign-off manual. The findings
+are below. Figures are from the schematic, printed by the named ``signoff
+sim`` runs, unless the extracted core is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - 11 of 144 trim sweeps and 6 readings started from ngspice's transient
+       fallback, mostly at -40 C; one sweep failed inside it. A fallback point
+       read 1.66 mV where the DC solution gives 1.15 mV. The buffer_step
+       bench's first sweep point fell back at slow_cold.
+     - serious
+     - The reading starts from the rppd string's values and each sweep from
+       the reading's solution, then from the string's values; a run whose log
+       still shows the fallback fails. The buffer_step bench sweeps bin down
+       from the cut-off end and starts the slew aid's node at 0 V.
+     - trim bench (144 runs, none from the fallback; three from the second
+       start), tests/test_trim_bench.py; buffer_step at the three corners
+   * - R2
+     - The untrimmed figure was the 27 C reading repeated at all six points
+       of a seed.
+     - moderate
+     - The untrimmed error is the worst error of a code 0 load sweep at the
+       point's own temperature and supply, in the same run (and mismatch
+       draw) as the trimmed sweep. It now spans 0.51 to 9.81 mV. The locked
+       row's description still names the reading.
+     - trim.untrimmed_mv; tests/test_trim_bench.py
+   * - R3
+     - buffer_step fed the buffer an ideal 1 uA, an ideal 100 Ohm drive and a
+       20u/1u adapt diode, so the floor read 10.2 uA at every corner.
+     - moderate
+     - The bench instantiates pudl_core with pudl_bias, so the adapt diode
+       is the amplifier's own, and steps bin through 1 kOhm (Cm's impedance
+       over the buffer's band) with n1 joined and held apart. Worst overshoot
+       9.34 % at tt, 9.71 % at slow_cold (5.05 % before).
+     - buffer_stability (pudl.toml and, on the drawn core, pudl_core.toml)
+   * - R4
+     - headroom.sp joined n1 to bin through an ideal controlled source.
+     - moderate
+     - n1 and bin share one net in the swing and cut-off states; only the
+       drive state drives bin, through 10 kOhm from a ramped source.
+     - headroom.n1_low_v, drive_ma, cutoff_ua
+   * - R5
+     - The 0.1 to 20 mA step in 1 us dips 296.9 mV at tt.
+     - serious
+     - Printed by the function bench and held to 250 mV by the own row
+       wakeup_dip; open with the light-load transients (Section 7.4 of the
+       plan).
+     - function.wakeup_dip_mv, row wakeup_dip (pending)
+   * - R6
+     - bias_startup loaded its outputs ideally; the divider bench held the
+       input device's source at 1.5 V.
+     - minor
+     - Real next-stage diodes on each bias output; the divider bench feeds
+       the pair's tail at 2 uA and 38.4 uA as the amplifier does. The
+       divider's feedforward MIM was resized (20 um to 16.5 um) because the
+       tap's capacitance is lower at the real tail level.
+     - bias_startup.settle_us, divider.flatness_db
+
+6. Recovery from dropout
 ========================
 
 A later reading of the landed regulator found the case below. It was
