@@ -6,7 +6,7 @@ CONFIG  := signoff/pudl.toml
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all function check test signoff sim clean
+.PHONY: all function check test signoff sim layout clean
 
 # whole regulator from power-up at one corner
 all: function
@@ -17,6 +17,10 @@ function:
 # one bench at one corner, e.g. make sim BENCH=stability CORNER=slow_cold
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# drawn core, written to build/gds/pudl_core.gds
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/pudl_core.tcl
 
 # what CI runs
 check:

@@ -49,9 +49,21 @@ XMPTC  tail  vpc   t1    vdd   sg13_hv_pmos w=40u  l=0.5u ng=4 ad=16p as=16p   p
 * ----------------------------------------------------------------------------
 * Input pair, own n-well at the tail; fb on the diode side
 * ----------------------------------------------------------------------------
-* 160u/0.5u stays in weak inversion at 19 uA, for f_u and PSRR at 10 mA
-XMP1   f1    fb    tail  tail  sg13_hv_pmos w=160u l=0.5u ng=16 ad=64p  as=64p   pd=345.6u ps=345.6u
-XMP2   f2    vref  tail  tail  sg13_hv_pmos w=160u l=0.5u ng=16 ad=64p  as=64p   pd=345.6u ps=345.6u
+* 160u/0.5u stays in weak inversion at 19 uA, for f_u and PSRR at 10 mA.
+* Each side is four 4-finger devices, drawn ABBA over BAAB, with a dummy at
+* each row end tied to the tail.
+XMP1A  f1    fb    tail  tail  sg13_hv_pmos w=40u  l=0.5u ng=4  ad=16p  as=16p   pd=86.4u ps=86.4u
+XMP1B  f1    fb    tail  tail  sg13_hv_pmos w=40u  l=0.5u ng=4  ad=16p  as=16p   pd=86.4u ps=86.4u
+XMP1C  f1    fb    tail  tail  sg13_hv_pmos w=40u  l=0.5u ng=4  ad=16p  as=16p   pd=86.4u ps=86.4u
+XMP1D  f1    fb    tail  tail  sg13_hv_pmos w=40u  l=0.5u ng=4  ad=16p  as=16p   pd=86.4u ps=86.4u
+XMP2A  f2    vref  tail  tail  sg13_hv_pmos w=40u  l=0.5u ng=4  ad=16p  as=16p   pd=86.4u ps=86.4u
+XMP2B  f2    vref  tail  tail  sg13_hv_pmos w=40u  l=0.5u ng=4  ad=16p  as=16p   pd=86.4u ps=86.4u
+XMP2C  f2    vref  tail  tail  sg13_hv_pmos w=40u  l=0.5u ng=4  ad=16p  as=16p   pd=86.4u ps=86.4u
+XMP2D  f2    vref  tail  tail  sg13_hv_pmos w=40u  l=0.5u ng=4  ad=16p  as=16p   pd=86.4u ps=86.4u
+XMPX1  tail  tail  tail  tail  sg13_hv_pmos w=10u  l=0.5u ng=1  ad=4p   as=4p    pd=20.8u ps=20.8u
+XMPX2  tail  tail  tail  tail  sg13_hv_pmos w=10u  l=0.5u ng=1  ad=4p   as=4p    pd=20.8u ps=20.8u
+XMPX3  tail  tail  tail  tail  sg13_hv_pmos w=10u  l=0.5u ng=1  ad=4p   as=4p    pd=20.8u ps=20.8u
+XMPX4  tail  tail  tail  tail  sg13_hv_pmos w=10u  l=0.5u ng=1  ad=4p   as=4p    pd=20.8u ps=20.8u
 
 * ----------------------------------------------------------------------------
 * Folding sinks, 4 x the sink reference: 2 uA + 0.8 of the tail share each
