@@ -20,7 +20,9 @@ sim:
 
 # drawn core, written to build/gds/pudl_core.gds
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/pudl_core.tcl
+	rm -f build/gds/pudl_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/pudl_core.tcl < /dev/null
+	test -s build/gds/pudl_core.gds
 
 # what CI runs
 check:
