@@ -2,7 +2,7 @@
 # pudl_core.tcl  Drawn core: amplifier, buffer, pass array, MIMs
 # =============================================================================
 
-set out [expr {[info exists env(PUDL_GDS)] ? $env(PUDL_GDS) : "build/gds/pudl_core.gds"}]
+set out build/gds/pudl_core.gds
 file mkdir [file dirname $out]
 drc off
 snap internal
@@ -360,11 +360,9 @@ set N sg13_hv_nmos
 # The input pair is eight four-finger devices, ABBA over BAAB in two rows, in
 # one well at the tail with a dummy at each end of each row.
 
-set pair_a {XEA_XMP1A XEA_XMP1B XEA_XMP1C XEA_XMP1D}
-set pair_b {XEA_XMP2A XEA_XMP2B XEA_XMP2C XEA_XMP2D}
-proc pa {name} { list $name sg13_hv_pmos 10 0.5 4 ea_f1 fb tail }
-proc pb {name} { list $name sg13_hv_pmos 10 0.5 4 ea_f2 vref tail }
-proc pdummy {name} { list $name sg13_hv_pmos 10 0.5 1 tail tail tail }
+proc side_a {name} { list $name sg13_hv_pmos 10 0.5 4 ea_f1 fb tail }
+proc side_b {name} { list $name sg13_hv_pmos 10 0.5 4 ea_f2 vref tail }
+proc pair_dummy {name} { list $name sg13_hv_pmos 10 0.5 1 tail tail tail }
 
 set rows [list \
   [list \
@@ -380,7 +378,7 @@ set rows [list \
       [list XEA_XMDD   $N 1    2   1 dd     dd     vss] \
       [list XEA_XMDM   $N 5    2   1 ea_dm  dd     vss] ]]] \
   [list \
-    [list tail [list [pdummy XEA_XMPX1] [pb XEA_XMP2A] [pa XEA_XMP1A] [pa XEA_XMP1B] [pb XEA_XMP2B] [pdummy XEA_XMPX2]]] \
+    [list tail [list [pair_dummy XEA_XMPX1] [side_b XEA_XMP2A] [side_a XEA_XMP1A] [side_a XEA_XMP1B] [side_b XEA_XMP2B] [pair_dummy XEA_XMPX2]]] \
     [list ea_vpc [list \
       [list XEA_XMPC2  $P 2    4   1 vss    vss    ea_vpc] ]] \
     [list vdd [list \
@@ -392,7 +390,7 @@ set rows [list \
       [list XEA_XMPFS  $P 2    4   1 ea_ns  ib_ea  vdd] \
       [list XEA_XMPT1  $P 2    4   4 ea_t1  ib_ea  vdd] ]]] \
   [list \
-    [list tail [list [pdummy XEA_XMPX3] [pa XEA_XMP1C] [pb XEA_XMP2C] [pb XEA_XMP2D] [pa XEA_XMP1D] [pdummy XEA_XMPX4]]] \
+    [list tail [list [pair_dummy XEA_XMPX3] [side_a XEA_XMP1C] [side_b XEA_XMP2C] [side_b XEA_XMP2D] [side_a XEA_XMP1D] [pair_dummy XEA_XMPX4]]] \
     [list vdd [list \
       [list XEA_XMPA   $P 8    1   5 adapt  adapt  vdd] \
       [list XEA_XMPAS  $P 8    1   1 ea_ns  adapt  vdd] \
@@ -430,6 +428,8 @@ set mim_pitch 34.0
 set mim_y0 0.0
 set rows_y0 [expr {$mim_y0 + 2 * $mim_pitch + 4.0}]
 lassign [draw_rows $rows 4.0 $rows_y0] rows_xmax rows_ytop
+
+# the same row plan types out the schematic in circuits/pudl_pass.py
 pass_array { {102 77} {100 0} {100 0} {102 25} } 0.0 [expr {$rows_ytop + 4.0}]
 
 # -----------------------------------------------------------------------------
