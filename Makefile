@@ -6,7 +6,7 @@ CONFIG  := signoff/pudl.toml
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all function check test signoff sim layout clean
+.PHONY: all function check test signoff sim layout picture clean
 
 # whole regulator from power-up at one corner
 all: function
@@ -23,6 +23,10 @@ layout:
 	rm -f build/gds/pudl_core.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/pudl_core.tcl < /dev/null
 	test -s build/gds/pudl_core.gds
+
+# doc/pudl_core_layout.png from the drawn core, with KLayout's Python module
+picture: layout
+	$(PYTHON_EXE) layout/plot_core.py
 
 # what CI runs
 check:
