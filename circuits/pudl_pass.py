@@ -2,13 +2,10 @@
 # =============================================================================
 # pudl_pass.py  Writes the pass array netlist finger by finger
 # =============================================================================
-"""Types out circuits/pudl_pass.spice from the row plan that
-layout/pudl_core.tcl draws. Run it from the project root after a change:
+# run from the project root: python3 circuits/pudl_pass.py > circuits/pudl_pass.spice
 
-    python3 circuits/pudl_pass.py > circuits/pudl_pass.spice
-"""
-
-# gates per row and the sense drain stripe, bottom row first (0: no pair)
+# gates per row and the sense drain stripe, bottom row first (0: no pair),
+# as layout/pudl_core.tcl draws them
 ROWS = [(102, 77), (100, 0), (100, 0), (102, 25)]
 
 # shared stripes split their area between two fingers, as extracted
