@@ -23,6 +23,9 @@ XMF    drain bin   gate  gate  sg13_hv_pmos w=200u l=0.4u  ng=20 ad=80p   as=80p
 XMND   drain drain vss   vss   sg13_hv_nmos w=20u  l=0.5u  ng=4  ad=8p    as=8p    pd=46.4u  ps=46.4u
 * shunt at 4 x the follower current, short for a fast drain node
 XMNS   gate  drain vss   vss   sg13_hv_nmos w=80u  l=0.5u  ng=16 ad=32p   as=32p   pd=185.6u ps=185.6u
+* diode and shunt interdigitated in one row, a dummy at each end
+XMNX1  vss   drain vss   vss   sg13_hv_nmos w=5u   l=0.5u  ng=1  ad=0.95p as=0.95p pd=5.38u  ps=5.38u
+XMNX2  vss   drain vss   vss   sg13_hv_nmos w=5u   l=0.5u  ng=1  ad=0.95p as=0.95p pd=5.38u  ps=5.38u
 
 * ----------------------------------------------------------------------------
 * Sense input, self-cascoded diode
@@ -32,6 +35,9 @@ XMNS   gate  drain vss   vss   sg13_hv_nmos w=80u  l=0.5u  ng=16 ad=32p   as=32p
 * pins anywhere above about 1.1 V
 XMSC   sense sense ns    vss   sg13_hv_nmos w=88u  l=1u    ng=11 ad=35.2p as=35.2p pd=193.6u ps=193.6u
 XMSD   ns    sense vss   vss   sg13_hv_nmos w=22u  l=1u    ng=11 ad=8.8p  as=8.8p  pd=61.6u  ps=61.6u
+* XMSD, XMAD and XMCD are drawn interdigitated in one row; the diode's odd
+* finger takes one end stripe, so there is one dummy, at the other end
+XMSX   vss   sense vss   vss   sg13_hv_nmos w=2u   l=1u    ng=1  ad=0.38p as=0.38p pd=2.38u  ps=2.38u
 
 * ----------------------------------------------------------------------------
 * Adapt sink, 2 of 11 units for I_load/550

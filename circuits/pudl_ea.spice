@@ -68,8 +68,11 @@ XMPX4  tail  tail  tail  tail  sg13_hv_pmos w=10u  l=0.5u ng=1  ad=4p   as=4p   
 * ----------------------------------------------------------------------------
 * Folding sinks, 4 x the sink reference: 2 uA + 0.8 of the tail share each
 * ----------------------------------------------------------------------------
+* drawn in one row with XMNS, ABBA on each side of it, a dummy at each end
 XMN1   f1    ns    vss   vss   sg13_hv_nmos w=102.4u l=2u ng=8 ad=40.96p as=40.96p pd=217.6u ps=217.6u
 XMN2   f2    ns    vss   vss   sg13_hv_nmos w=102.4u l=2u ng=8 ad=40.96p as=40.96p pd=217.6u ps=217.6u
+XMNX1  vss   ns    vss   vss   sg13_hv_nmos w=12.8u l=2u ng=1  ad=2.43p as=2.43p pd=13.18u ps=13.18u
+XMNX2  vss   ns    vss   vss   sg13_hv_nmos w=12.8u l=2u ng=1  ad=2.43p as=2.43p pd=13.18u ps=13.18u
 
 * ----------------------------------------------------------------------------
 * Cascodes and the PMOS mirror load
@@ -78,8 +81,11 @@ XMN2   f2    ns    vss   vss   sg13_hv_nmos w=102.4u l=2u ng=8 ad=40.96p as=40.9
 XMNC1  c1    vnc   f1    vss   sg13_hv_nmos w=20u  l=0.5u ng=2 ad=8p  as=8p    pd=43.2u ps=43.2u
 XMNC2  n1    vnc   f2    vss   sg13_hv_nmos w=20u  l=0.5u ng=2 ad=8p  as=8p    pd=43.2u ps=43.2u
 * 32u/2u needs 0.85 V source-gate at 20 mA and keeps 0.2 V under its cascode (tt)
+* drawn ABBA in one row, a dummy at each end
 XMPL1  p1    c1    vdd   vdd   sg13_hv_pmos w=32u  l=2u ng=4 ad=12.8p as=12.8p pd=70.4u ps=70.4u
 XMPL2  p2    c1    vdd   vdd   sg13_hv_pmos w=32u  l=2u ng=4 ad=12.8p as=12.8p pd=70.4u ps=70.4u
+XMPLX1 vdd   c1    vdd   vdd   sg13_hv_pmos w=8u   l=2u ng=1 ad=1.52p as=1.52p pd=8.38u ps=8.38u
+XMPLX2 vdd   c1    vdd   vdd   sg13_hv_pmos w=8u   l=2u ng=1 ad=1.52p as=1.52p pd=8.38u ps=8.38u
 XMPLC1 c1    vpl   p1    vdd   sg13_hv_pmos w=20u  l=0.5u ng=2 ad=8p  as=8p    pd=43.2u ps=43.2u
 XMPLC2 n1    vpl   p2    vdd   sg13_hv_pmos w=20u  l=0.5u ng=2 ad=8p  as=8p    pd=43.2u ps=43.2u
 

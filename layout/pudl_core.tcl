@@ -75,6 +75,25 @@ proc half_width {d} {
     expr {$nf * [pitch_of $l] / 2.0 + 0.8}
 }
 
+# net and direction of every stripe: drains on even stripes fall and sources
+# on odd ones rise; an interdigitated group gives a list with one net per
+# stripe, and its stripes on the source net rise
+proc stripe_nets {d} {
+    lassign $d name kind w l nf dn gn sn
+    set stripes {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        if {[llength $dn] > 1} {
+            set net [lindex $dn $i]
+            lappend stripes [list $net [expr {$net eq $sn ? "up" : "down"}]]
+        } elseif {$i % 2} {
+            lappend stripes [list $sn up]
+        } else {
+            lappend stripes [list $dn down]
+        }
+    }
+    return $stripes
+}
+
 # rows bottom to top; a row is a list of groups {tie_net devices}; a device is
 # {name kind w l nf drain gate source}
 proc draw_rows {rows x0 y0} {
@@ -92,7 +111,10 @@ proc draw_rows {rows x0 y0} {
                 lassign $d name kind w l nf dn gn sn
                 ladd up($r) $sn
                 ladd up($r) $gn
-                ladd down($r) $dn
+                foreach stripe [stripe_nets $d] {
+                    lassign $stripe net dir
+                    if {$dir eq "down"} { ladd down($r) $net }
+                }
             }
         }
     }
@@ -144,23 +166,27 @@ proc draw_rows {rows x0 y0} {
                 set bot [expr {$yc - $w / 2.0}]
 
                 # source and drain stripes
-                for {set i 0} {$i <= $nf} {incr i} {
+                set gx {}
+                set i 0
+                foreach stripe [stripe_nets $d] {
+                    lassign $stripe net dir
                     set sx [stripe_x $name $i]
-                    if {$i % 2 == 1} {
+                    if {$dir eq "up"} {
                         set yt $ty($ru,up,$sn)
                         rect metal2 [expr {$sx - 0.1}] [expr {$top - 0.1}] [expr {$sx + 0.1}] [expr {$yt + 0.15}]
                         rect via2 [expr {$sx - 0.1}] [expr {$yt - 0.1}] [expr {$sx + 0.1}] [expr {$yt + 0.1}]
                         lappend risers($ru,up,$sn) $sx
                     } else {
-                        set yt $ty($r,down,$dn)
+                        set yt $ty($r,down,$net)
                         rect metal2 [expr {$sx - 0.1}] [expr {$bot + 0.1}] [expr {$sx + 0.1}] [expr {$yt - 0.15}]
                         rect via2 [expr {$sx - 0.1}] [expr {$yt - 0.1}] [expr {$sx + 0.1}] [expr {$yt + 0.1}]
-                        lappend risers($r,down,$dn) $sx
+                        lappend risers($r,down,$net) $sx
+                        if {$gx eq ""} {set gx $sx}
                     }
+                    incr i
                 }
 
-                # gate, from the top strap over the first drain stripe
-                set gx [stripe_x $name 0]
+                # gate, from the top strap over the first falling stripe
                 set yt $ty($ru,up,$gn)
                 rect metal1 [expr {$gx - 0.15}] [expr {$top + 0.14}] [expr {$gx + 0.15}] [expr {$top + 0.75}]
                 rect via1 [expr {$gx - 0.1}] [expr {$top + 0.5}] [expr {$gx + 0.1}] [expr {$top + 0.7}]
@@ -364,15 +390,29 @@ proc side_a {name} { list $name sg13_hv_pmos 10 0.5 4 ea_f1 fb tail }
 proc side_b {name} { list $name sg13_hv_pmos 10 0.5 4 ea_f2 vref tail }
 proc pair_dummy {name} { list $name sg13_hv_pmos 10 0.5 1 tail tail tail }
 
+# Interdigitated groups, one net per stripe. A stripe between two fingers
+# serves both, so each drain stripe is two fingers, and a finger between two
+# source stripes is a dummy.
+# folding sinks ABBA-N-ABBA about their reference, dummies at both ends
+set sinks {vss vss ea_f1 vss ea_f2 vss ea_f2 vss ea_f1 vss ea_ns
+           vss ea_f1 vss ea_f2 vss ea_f2 vss ea_f1 vss vss}
+# mirror load ABBA, dummies at both ends
+set loads {vdd vdd ea_p1 vdd ea_p2 vdd ea_p2 vdd ea_p1 vdd vdd}
+# follower diode and the 1:4 shunt, dummies at both ends
+set shunt {vss vss gate vss gate vss gate vss buf_drain vss gate vss gate
+           vss buf_drain vss gate vss gate vss gate vss vss}
+# sense diode (11 fingers), adapt (2) and share (6) copies; the diode's odd
+# finger sits on the end stripe, so the dummy is at the other end only
+set mirror {vss vss buf_ns vss buf_nc vss buf_ns vss buf_na vss buf_ns
+            vss buf_nc vss buf_ns vss buf_nc vss buf_ns vss buf_ns}
+
 set rows [list \
   [list \
     [list vss [list \
       [list XEA_XMNF   $N 1    8   1 ea_nf  ea_nf  vss] \
       [list XEA_XMNC3  $N 1    6   1 ea_vnc ea_vnc vss] \
       [list XEA_XMNC4  $N 1    8   1 ea_vpl ea_nf  vss] \
-      [list XEA_XMNS   $N 12.8 2   2 ea_ns  ea_ns  vss] \
-      [list XEA_XMN1   $N 12.8 2   8 ea_f1  ea_ns  vss] \
-      [list XEA_XMN2   $N 12.8 2   8 ea_f2  ea_ns  vss] \
+      [list XEA_XSINK  $N 12.8 2  20 $sinks ea_ns vss] \
       [list XEA_XMNC1  $N 10   0.5 2 ea_c1  ea_vnc ea_f1] \
       [list XEA_XMNC2  $N 10   0.5 2 n1     ea_vnc ea_f2] \
       [list XEA_XMDD   $N 1    2   1 dd     dd     vss] \
@@ -396,22 +436,18 @@ set rows [list \
       [list XEA_XMPAS  $P 8    1   1 ea_ns  adapt  vdd] \
       [list XEA_XMPT2  $P 8    1   5 ea_t1  adapt  vdd] \
       [list XEA_XMPTC  $P 10   0.5 4 tail   ea_vpc ea_t1] \
-      [list XEA_XMPL1  $P 8    2   4 ea_p1  ea_c1  vdd] \
-      [list XEA_XMPL2  $P 8    2   4 ea_p2  ea_c1  vdd] \
+      [list XEA_XLOAD  $P 8    2  10 $loads ea_c1 vdd] \
       [list XEA_XMPLC1 $P 10   0.5 2 ea_c1  ea_vpl ea_p1] \
       [list XEA_XMPLC2 $P 10   0.5 2 n1     ea_vpl ea_p2] \
       [list XEA_XMDP   $P 1    2   1 ea_dm  ea_dm  vdd] \
       [list XEA_XMDO   $P 2    2   1 n1     ea_dm  vdd] ]]] \
   [list \
     [list vss [list \
-      [list XBUF_XMND  $N 5    0.5 4 buf_drain buf_drain vss] \
-      [list XBUF_XMNS  $N 5    0.5 16 gate     buf_drain vss] \
+      [list XBUF_XSHNT $N 5    0.5 22 $shunt   buf_drain vss] \
+      [list XBUF_XSNS  $N 2    1   20 $mirror  sense     vss] \
       [list XBUF_XMSC  $N 8    1   11 sense    sense     buf_ns] \
-      [list XBUF_XMSD  $N 2    1   11 buf_ns   sense     vss] \
       [list XBUF_XMAC  $N 8    1   2 adapt     sense     buf_na] \
-      [list XBUF_XMAD  $N 2    1   2 buf_na    sense     vss] \
-      [list XBUF_XMCC  $N 8    1   6 buf_share sense     buf_nc] \
-      [list XBUF_XMCD  $N 2    1   6 buf_nc    sense     vss] ]]] \
+      [list XBUF_XMCC  $N 8    1   6 buf_share sense     buf_nc] ]]] \
   [list \
     [list gate [list \
       [list XBUF_XMF   $P 10   0.4 20 buf_drain bin gate] ]] \
