@@ -5,6 +5,10 @@
 CONFIG  := signoff/pudl.toml
 PYTHON  ?= python3
 CORNER  ?= tt
+# the kit and the Python with the klayout module, as installed on this machine
+PDK_ROOT   ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT PYTHON_EXE
 
 .PHONY: all function check test signoff sim crossings residues layout picture clean
 

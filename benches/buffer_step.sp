@@ -49,6 +49,9 @@ XCORE   vddc   0      vout   fb     vref   n1     bin    ib_ea  ib_buf  pudl_cor
 * the slew aid's diode node carries no current on a steady supply
 .nodeset v(xcore.dd)=0
 
+* The configurations' rshunt option keeps the cut-off follower's sweep points
+* DC solutions at -40 C (see the note beside it in signoff/pudl.toml).
+
 .control
 save v(bin) v(gate) v(bin_l) v(xcore.gate) i(Vout) i(Vcm)
 

@@ -12,7 +12,12 @@ Vrefs  vrefs 0  0.6
 .param iload=0.1m
 * the digital domain draws 0.1 mA as 12 kOhm, the rest through a sink
 Rkeep  vout  0  12k
-Iload  vout  0  {iload-0.1m}
+* The sink folds back to zero as vout falls to 0 V (half at 55 mV), as a
+* real load does. At 1.2 V tanh(12) is 1 to 1e-10 and its conductance is
+* 3e-11 S, so the loop sees an ideal sink. With an ideal source the extracted
+* core's 20 mA operating point at slow_cold settled with vout at -21 V, far
+* outside the models' range.
+Bload  vout  0  i = {iload-0.1m} * tanh(v(vout) / 0.1)
 
 * voltage probe in series from n1 to bin, current probe into n1; both are
 * zero at DC, so the operating point is that of the closed loop

@@ -23,7 +23,8 @@ READING_LOAD_A = 10e-3
 STANDING_LOAD_OHM = 12e3
 SWEEP_POINTS = 200
 
-LEVELS = ("circuits/pudl_core.spice", "circuits/pudl.spice", "benches/pudl_pins.inc")
+# the core (its extracted netlist), the bias and the divider come in $SIGNOFF_NETLIST
+LEVELS = ("circuits/pudl.spice", "benches/pudl_pins.inc")
 DIVIDER = "pudl_divider"
 DIVIDER_PATH = "x1.xopen.xdiv"
 

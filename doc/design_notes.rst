@@ -212,10 +212,9 @@ headroom bench reads its three states after a supply ramp and a 200 us
 settle, and fails if n1 still moves by more than 5 mV. Its first version held
 vout at 1.2 V with the supply at 0 V, which forward biased the pass array's
 drain junctions and sent the start of the run to the fallback as well; the
-forced reference, feedback and output now ramp with the supply. The buffer_step bench
-still takes the fallback for the first point of its bin sweep at slow_cold,
-at bin = 0.2 V. Its figures come from later points of that sweep and from
-fresh operating points at the two load levels, which converge.
+forced reference, feedback and output now ramp with the supply. The
+buffer_step bench still took the fallback for the first point of its bin
+sweep at slow_cold; note 10.5 gives its cause and fix.
 
 7.6 Loop variable in a comparison
 ---------------------------------
