@@ -214,7 +214,7 @@ vout at 1.2 V with the supply at 0 V, which forward biased the pass array's
 drain junctions and sent the start of the run to the fallback as well; the
 forced reference, feedback and output now ramp with the supply. The
 buffer_step bench still took the fallback for the first point of its bin
-sweep at slow_cold; note 10.5 gives its cause and fix.
+sweep at slow_cold; note 10.2 gives its cause and fix.
 
 7.6 Loop variable in a comparison
 ---------------------------------
@@ -345,3 +345,102 @@ wake-up rows (light-load transients in the plan):
 
 Each changes the core, so it is drawn into the room left beside the buffer
 and reviewed before it is built.
+
+10. Drawn core
+==============
+
+The figures in this section are from the extracted core (Magic, capacitance
+only) in run E1, the fresh-clone ``.ci/run`` of the commit that brought the
+fixes below, unless another run is named. Run E0 is the ``signoff run
+signoff/pudl.toml`` on the extracted core just before those fixes. The bias generator and
+the divider are simulated from their schematics there, as the plan leaves
+them undrawn.
+
+10.1 Buffer overshoot on the extracted core
+-------------------------------------------
+
+The super source follower's 10 mV step overshoots 17.08 % at tt, 17.14 % at
+slow_cold and 16.53 % at fast_hot on the extracted core, against 10.38 %,
+10.87 % and 9.24 % on the schematic of the same commit (run S4, ``signoff sim
+signoff/pudl.toml --schematic`` at the three corners; 9.34 %, 9.71 % and
+8.20 % before the schematic took the drawn dummies, note 7.10); the limit is
+20 %. The worst
+case is the heavy load with n1 held apart from bin. The extraction adds
+140 fF of wiring to the follower's inner node (buf_drain, the drain of the
+input device and the gate of the shunt), which the schematic did not carry,
+and 0.74 pF to the gate net; both lower the local loop's second pole. No
+circuit was changed for it; the margin to the limit is 2.9 points.
+
+10.2 Operating points at -40 C on the extracted core
+----------------------------------------------------
+
+In the first ``signoff run`` on the extracted core, stopped once its trim
+points failed, the trim sweeps at -40 C failed gmin and source stepping, as
+did buffer_step's bin sweep at slow_cold in ``signoff sim
+signoff/pudl_core.toml buffer_step --corner slow_cold``, and ngspice took
+their points from its transient fallback (the trim bench then failed, as it must). ngspice
+reported a singular matrix; with the follower cut off, the slew aid's diode
+nodes (dd, dm) and the follower's inner node hold only subthreshold leakage,
+near 1e-20 S at -40 C. Both configurations now set ``rshunt=1e12``, a 1 TOhm
+shunt from every node to ground: 1 pA per volt, 500 times below the 0.5 uA of
+the smallest bias branch. Every trim point and every buffer_step point of
+run E1 is a DC solution, and no run log holds the fallback. The earlier
+buffer_step trial that swept bin upwards from 0.2 V failed in the same way
+midway, so the sweep direction was kept.
+
+10.3 A spurious operating point at 20 mA
+----------------------------------------
+
+With the ideal 20 mA sink of the stability bench, the extracted core's
+operating point at slow_cold failed every stepping method, and the transient
+fallback settled with vout at -21 V and the pass device off, the models far
+outside their range (run E0 gave no phase margin there). The schematic found
+the 1.197 V solution directly. The sink now folds back to zero as vout falls
+to 0 V (a tanh of vout over 0.1 V), as a real load does; at 1.2 V its current
+is the ideal sink's to 1e-10 and its conductance is 3e-11 S. The extracted
+core then converges directly at every load and corner: the phase margin is
+63.69 degrees at 0.1 mA and 81.54 degrees at 20 mA at fast_hot, the worst
+corner (``signoff sim signoff/pudl.toml stability`` at the three corners).
+
+10.4 Kit rule deck and two wide lines
+-------------------------------------
+
+While the own layout rule script was tested, the kit's KLayout DRC deck
+(run_drc.py) passed two 0.4 um Metal2 lines 0.23 um apart over a 5 um run,
+against 0.24 um required by M2.e, and flagged the same space beside a 0.2 um
+line. The deck is the kit's and is not edited; the own script measures the
+wide-metal spacing with the wide line on either side of any neighbour, and
+its row wide_metal_spacing holds the drawn core (0.16 um of margin, on M2.e
+at x 3.7 um, y 261.9 um). The miss stands in signoff/pending.
+
+10.5 Operating points of the schematic at slow_cold
+---------------------------------------------------
+
+Once the schematic took the drawn dummies, the regulation bench's first sweep
+point (0.1 mA) and the stability bench's 0.1 mA operating point at slow_cold
+again failed every stepping method on the schematic, and ngspice took them
+from its transient fallback, which lands with the slew aid's node charged: in
+run S4 the load regulation read 0.185 mV and the light-load phase margin
+85.33 degrees there, against 2.478 mV and 73.58 degrees from the DC solution
+of the extracted core. The sign-off runs simulate the extracted core, whose
+points all converge (run E1), so no signed figure comes from the fallback.
+Two trials on the schematic did not hold on both netlists: sweeping the load
+down from 20 mA converged on the schematic but sent the extracted core's
+first point to the fallback; start values for n1 and the pass gate (vdd less
+0.75 V and 0.3 V) cleared the extracted runs and a plain operating point of
+the schematic, but not the schematic's sweep or its 0.1 mA ac run. Neither was
+kept; the case stands in signoff/pending.
+
+10.6 Offset spread on the extracted core
+----------------------------------------
+
+Over the same 8 mismatch seeds, the trim reading at 27 C and 2.25 V spreads
+with a standard deviation of 1.13 mV at tt on the extracted core (run E1)
+against 2.96 mV on the schematic (run S4), and the worst untrimmed error falls
+from 8.22 to 4.97 mV. The kit's mismatch model draws each instance's
+threshold with a deviation inversely proportional to the square root of its
+W times L, and the extracted fingers draw independently (read per finger with
+ngspice on seed 1), so splitting the schematic's multi-finger devices into
+fingers should not change the spread. The cause is not found yet. The
+trimmed error meets its row on both netlists; the residue table of the
+README is the extracted one.

@@ -186,7 +186,10 @@ standing load, and found them closing.
 The landed regulator was read with its netlists, benches and sign-off logs,
 and the core floorplan with the circuits and the sign-off manual. The findings
 are below. Figures are from the schematic, printed by the named ``signoff
-sim`` runs, unless the extracted core is named.
+sim`` runs, unless the extracted core is named. Run E1 is the fresh-clone
+``.ci/run`` that signed off the drawn core (both configurations), run S4
+the ``signoff sim signoff/pudl.toml --schematic`` of the same commit at the
+three corners.
 
 .. list-table::
    :header-rows: 1
@@ -206,9 +209,12 @@ sim`` runs, unless the extracted core is named.
      - The reading starts from the rppd string's values and each sweep from
        the reading's solution, then from the string's values; a run whose log
        still shows the fallback fails. The buffer_step bench sweeps bin down
-       from the cut-off end and starts the slew aid's node at 0 V.
-     - trim bench (144 runs, none from the fallback; three from the second
-       start), tests/test_trim_bench.py; buffer_step at the three corners
+       from the cut-off end and starts the slew aid's node at 0 V. On the
+       extracted core both configurations add a 1 TOhm shunt on every node
+       (rshunt), and the stability bench's sink folds back at 0 V (design
+       notes, Sections 10.2 and 10.3).
+     - trim bench (144 runs, none from the fallback), tests/test_trim_bench.py;
+       no run log of run E1 (extracted core) holds the fallback
    * - R2
      - The untrimmed figure was the 27 C reading repeated at all six points
        of a seed.
@@ -225,7 +231,10 @@ sim`` runs, unless the extracted core is named.
      - The bench instantiates pudl_core with pudl_bias, so the adapt diode
        is the amplifier's own, and steps bin through 1 kOhm (Cm's impedance
        over the buffer's band) with n1 joined and held apart. Worst overshoot
-       9.34 % at tt, 9.71 % at slow_cold (5.05 % before).
+       9.34 % at tt, 9.71 % at slow_cold on the schematic (5.05 % before;
+       10.38 % and 10.87 % once the schematic took the drawn dummies, run
+       S4); on the drawn core 17.08 % at tt and 17.14 % at slow_cold (run
+       E1).
      - buffer_stability (pudl.toml and, on the drawn core, pudl_core.toml)
    * - R4
      - headroom.sp joined n1 to bin through an ideal controlled source.
@@ -249,6 +258,61 @@ sim`` runs, unless the extracted core is named.
        divider's feedforward MIM was resized (20 um to 16.5 um) because the
        tap's capacitance is lower at the real tail level.
      - bias_startup.settle_us, divider.flatness_db
+   * - L1
+     - The first LVS of a drawn core would compare the Miller capacitor's
+       top plate first, while the netlist wrote vout first: nine
+       capacitors would mismatch.
+     - serious
+     - The schematic writes n1 (and the slew aid's dd) first, before
+       drawing; the script puts n1 and dd on the top plates. The kit's
+       model is symmetric but for its lead resistance, so no figure moved.
+     - LVS of signoff/pudl_core.toml (match, run E1)
+   * - L2
+     - With the core drawn, buffer_step instantiated pudl_buffer and
+       pudl_pass, the trim bench listed them and included pudl_core.spice,
+       and the sense_ratio fault patched only pudl_pass.spice, so it would
+       no longer move psrr_10k through the extracted netlist.
+     - serious
+     - pudl_ea, pudl_buffer and pudl_pass stay listed as schematic cells
+       beside the drawn pudl_core; every whole-regulator bench and the trim
+       bench instantiate pudl_core (trim lists pudl_bias, pudl_core and
+       pudl_divider); buffer_step runs on the drawn core; the sense_ratio
+       fault patches pudl_pass.spice and layout/pudl_core.tcl and redraws
+       the core with ``make layout`` before its run.
+     - faults of signoff/pudl.toml (sense_ratio caught by psrr_10k);
+       buffer_stability in signoff/pudl_core.toml; run E1
+   * - L3
+     - A lone sense finger in a row of shared diffusion shares its drain
+       with a pass finger (an extra device to LVS); drawn as an island it
+       sits at the diffusion edge, where stress shifts the ratio.
+     - serious
+     - Four sense fingers as two pairs (source, gate, sense drain, gate,
+       source) inside the first and last of the four pass rows of 102
+       fingers, at drain stripe 77 of the first and 25 of the last, so the
+       pairs lie in opposite quadrants; each shares its sources with its
+       pass neighbours. circuits/pudl_pass.py types
+       out the schematic from the same row plan.
+     - LVS match (run E1); tests/test_pass_netlist.py
+   * - L4
+     - Straps sized by the process specification's densities, which hold
+       for 11 years at 105 C, would run at about twice the density that
+       gives the same life at 125 C.
+     - moderate
+     - Half the listed densities: TopMetal1 spines 6 um wide for vdd and
+       vout (3.2 um needed), Metal3 straps 4 um wide along each pass row,
+       fed at the spine so no part carries more than 3.6 mA (4 mA at half
+       of 2 mA/um), and via stacks from Metal3 to TopMetal1 at every row.
+       On the built GDS 260 TopVia1 and 963 Via4 cuts lie under TopMetal1.
+     - the drawing script's strap widths; cut counts read with KLayout from
+       build/gds/pudl_core.gds of run E1's commit (no check of its own)
+   * - L5
+     - About 640 extracted devices against 147 in the schematic regulator
+       could take CI past 30 minutes.
+     - moderate
+     - Timed before landing at slow_cold: the extracted start-up (function
+       bench) took 107 s and the load step 147 s. No bench was split or
+       thinned; run E1 reports its wall time in its last lines.
+     - wall time printed by scripts/check.sh (run E1)
 
 6. Recovery from dropout
 ========================
