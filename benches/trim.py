@@ -188,28 +188,24 @@ echo "reading_v = $&reading"
 .endc
 """
 
-SWEEP = """
+# one load sweep, its points and its extremes printed under a prefix
+ONE_SWEEP = """dc Iload 0 19.91m 0.1m
+let points = length(v(vout))
+let lowest = vecmin(v(vout))
+let highest = vecmax(v(vout))
+echo "{prefix}_points = $&points"
+echo "{prefix}_lowest_v = $&lowest"
+echo "{prefix}_highest_v = $&highest"
+"""
+
+SWEEP = ("""
 .control
 * code 0, then the picked code, in one run so both see one mismatch draw
 * 12 kOhm carries 0.1 mA and the sink adds up to 19.9 mA
-dc Iload 0 19.91m 0.1m
-let points = length(v(vout))
-let lowest = vecmin(v(vout))
-let highest = vecmax(v(vout))
-echo "untrimmed_points = $&points"
-echo "untrimmed_lowest_v = $&lowest"
-echo "untrimmed_highest_v = $&highest"
-
+""" + ONE_SWEEP.format(prefix="untrimmed") + """
 %(pins)s
-dc Iload 0 19.91m 0.1m
-let points = length(v(vout))
-let lowest = vecmin(v(vout))
-let highest = vecmax(v(vout))
-echo "trimmed_points = $&points"
-echo "trimmed_lowest_v = $&lowest"
-echo "trimmed_highest_v = $&highest"
-.endc
-"""
+""" + ONE_SWEEP.format(prefix="trimmed") + """.endc
+""")
 
 
 def deck(title: str, header_path: Path, netlist: str, circuit: str, nodesets: list[str],

@@ -6,7 +6,9 @@ PUDL design notes
 ========
 
 Each note below is a failure met while PUDL was designed, with its cause and
-its fix. Every figure is from the schematic at the corner named. Where a run
+its fix. Every figure is from the schematic at the corner named, except in
+Section 10, where each figure says whether it comes from the extracted core
+or the schematic. Where a run
 is named (a ``signoff sim`` of one bench at one corner, or run S3, the
 ``.ci/run`` of the results table), the figure is the one it printed. The other
 figures come from exploratory runs of the named bench on a working copy of the

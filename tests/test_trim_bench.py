@@ -151,7 +151,7 @@ def test_netlist_without_divider_fails():
 # start values from the reading's solution
 
 def test_operating_point_known_answer():
-    voltages = bench.operating_point((CASES / "trim_op.raw").read_text())
+    voltages = bench.operating_point((CASES / "trim_op_point.txt").read_text())
     assert voltages["vout"] == pytest.approx(1.20097)
     assert voltages["x1.xopen.xdiv.nu5"] == pytest.approx(0.94)
     assert voltages["x1.xopen.xcore.dd"] == pytest.approx(1.25e-3)
@@ -159,7 +159,7 @@ def test_operating_point_known_answer():
 
 
 def test_solution_nodesets_leave_out_sources_and_code_nodes():
-    lines = bench.solution_nodesets(bench.operating_point((CASES / "trim_op.raw").read_text()))
+    lines = bench.solution_nodesets(bench.operating_point((CASES / "trim_op_point.txt").read_text()))
     assert lines == [
         ".nodeset v(vout)=1.20097",
         ".nodeset v(x1.xopen.xdiv.nu5)=0.94",
@@ -175,7 +175,7 @@ def test_solution_nodesets_leave_out_sources_and_code_nodes():
     ("\t9.400000000000000e-01\n", "\tnan\n"),
 ])
 def test_garbled_raw_fails(old, new):
-    text = (CASES / "trim_op.raw").read_text()
+    text = (CASES / "trim_op_point.txt").read_text()
     assert old in text
     with pytest.raises(ValueError):
         bench.operating_point(text.replace(old, new))
