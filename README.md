@@ -66,10 +66,10 @@ The pins of pudl are listed below.
 ## 2. Results
 
 Two runs give the table. Run E1 is the `.ci/run` of 2026-12-25 on a fresh
-clone of commit e869ced. The later commits change only documents,
-signoff/pending, the name of one test input and the source text of the trim
-bench, which writes the same decks (SIGNOFF OPEN for signoff/pudl.toml, SIGNOFF
-PASS for signoff/pudl_core.toml, 1046 s wall time on 8 cores). Its benches
+clone of commit e869ced: SIGNOFF OPEN for signoff/pudl.toml, SIGNOFF PASS for
+signoff/pudl_core.toml, 1046 s wall time on 8 cores. The later commits change
+only documents, signoff/pending, the name of one test input and the source
+text of the trim bench, which writes the same decks. Run E1's benches
 simulate the core's extracted netlist (Magic, capacitance only) with the bias
 generator and the divider from their schematics; signoff prints those rows as
 "met on the schematic" because two of the cells are schematic, while each
