@@ -54,5 +54,42 @@ crossings:
 residues:
 	$(PYTHON) scripts/residues.py build/signoff/pudl/spec/values.csv --out build/residues.md
 
+# real-number model: testbench and the bursty millisecond, from the parameter
+# file of the last sign-off run's model bench at tt
+.PHONY: model-test model-burst
+
+PARAMS       ?= build/signoff/pudl/spec/model/tt/pudl_params.txt
+SEED         ?= 1
+MODEL_VFLAGS := --binary --timing --build-jobs 1
+
+model-test:
+	@test -s $(PARAMS) || { echo "model-test: no parameter file $(PARAMS); the model bench of a sign-off run writes it, or give PARAMS=FILE"; exit 1; }
+	mkdir -p build/model
+	verilator $(MODEL_VFLAGS) -Mdir build/model/tb_pudl --top-module tb_pudl -o tb_pudl model/pudl.sv model/tb_pudl.sv
+	@build/model/tb_pudl/tb_pudl +params=$(PARAMS) > build/model/tb_pudl.log; status=$$?; cat build/model/tb_pudl.log; \
+	  test $$status -eq 0 || { echo "model-test: the testbench stopped with status $$status"; exit 1; }; \
+	  grep -qx 'testbench_failures = 0' build/model/tb_pudl.log || { echo "model-test: the testbench reports failures"; exit 1; }
+
+model-burst:
+	@test -s $(PARAMS) || { echo "model-burst: no parameter file $(PARAMS); the model bench of a sign-off run writes it, or give PARAMS=FILE"; exit 1; }
+	mkdir -p build/model
+	verilator $(MODEL_VFLAGS) -Mdir build/model/run_pudl --top-module run_pudl -o run_pudl model/pudl.sv model/run_pudl.sv
+	build/model/run_pudl/run_pudl +params=$(PARAMS) +case=burst +seed=$(SEED) +out=build/model/burst.txt
+
+# datasheet: output capacitor range once, outside CI, and the tables and
+# curves from a sign-off run, e.g. make datasheet RUN_DIR=build/signoff/pudl RUN=E3
+.PHONY: application datasheet
+
+RUN_DIR ?= build/signoff/pudl
+
+application:
+	signoff sim benches/application.toml cload --corner tt,slow_cold,fast_hot -j 2 \
+		--out build/signoff/application
+
+datasheet:
+	@test -n "$(RUN)" || { echo "datasheet: give the run's name, e.g. RUN=E3"; exit 1; }
+	$(PYTHON) scripts/datasheet_tables.py $(RUN_DIR) $(RUN) --out build/datasheet_tables.rst
+	$(PYTHON) scripts/datasheet_plots.py $(RUN_DIR) $(RUN)
+
 clean:
 	rm -rf build .pytest_cache

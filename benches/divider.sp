@@ -89,6 +89,17 @@ let step_max_mv = vecmax(steps)
 let vreg0 = vreg[8]
 let code0_error_mv = abs(vreg0 - 1200)
 
+* output against code, written from a plot of its own
+set previous = $curplot
+setplot new
+let trim_code = vector(16) - 8
+let vout_mv = vreg
+setscale trim_code
+set wr_singlescale
+set wr_vecnames
+wrdata divider_codes.txt vout_mv
+setplot $previous
+
 * open trim1, its source at vdd
 alter Vt0 dc = 0
 alter Vt1 dc = vhi

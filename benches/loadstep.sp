@@ -26,6 +26,9 @@ X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
 
 .control
 tran 10n 200u
+set wr_singlescale
+set wr_vecnames
+wrdata loadstep.txt v(vout)
 
 let v1    = -999
 let vlow  = -999

@@ -1,4 +1,4 @@
-PUDL supply rejection at 10 mA
+PUDL supply rejection at 10 mA, then 0.1, 1 and 20 mA
 * ============================================================================
 * psrr.sp  Ripple on the supply pin to the output
 * ============================================================================
@@ -13,6 +13,13 @@ Vrefs  vrefs 0  0.6
 Rkeep  vout  0  12k
 Iload  vout  0  9.9m
 
+* The other loads go through a sink set by v(sinkset) in amps that folds back
+* toward 0 V, as in the stability bench, because with the ideal source the
+* 20 mA operating point at slow_cold was not found. It carries nothing while
+* sinkset is 0, so the 10 mA run is as it was.
+Vsink  sinkset 0 0
+Bsink  vout  0  i = v(sinkset) * tanh(v(vout) / 0.1)
+
 X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
 
 * the slew aid's diode node carries no current on a steady supply; started
@@ -20,6 +27,9 @@ X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
 .nodeset v(vout)=1.2 v(x1.xopen.xcore.dd)=0
 
 .control
+set wr_singlescale
+set wr_vecnames
+
 op
 let vop = v(vout)
 if vop lt 1.1 or vop gt 1.3
@@ -46,6 +56,40 @@ echo "psrr_1k_db = $&r1k"
 echo "psrr_10k_db = $&r10k"
 echo "psrr_100k_db = $&r100k"
 echo "psrr_worst_db = $&worst"
+wrdata psrr_10ma.txt rej
+
+* 0.1, 1 and 20 mA, run after the 10 mA rows so that those stay as they were
+set sinks = ( 0 0.9m 19.9m )
+set index = 0
+alter Iload dc = 0
+foreach tag 0p1ma 1ma 20ma
+  let next = $index + 1
+  set index = "$&next"
+  set sink = $sinks[$index]
+  alter Vsink dc = $sink
+  op
+  let vop = v(vout)
+  if vop lt 1.1 or vop gt 1.3
+    echo "ERROR: vout is $&vop V at the operating point with $tag, not regulating"
+    quit 1
+  end
+  destroy all
+
+  ac dec 40 100 100meg
+  let rej = db(v(vdd)) - db(v(vout))
+  let r10k  = -999
+  let r100k = -999
+  meas ac r10k  find rej at=10k
+  meas ac r100k find rej at=100k
+  if r10k lt -900 or r100k lt -900
+    echo "ERROR: the rejection was not measured with $tag"
+    quit 1
+  end
+  echo "psrr_10k_{$tag}_db = $&r10k"
+  echo "psrr_100k_{$tag}_db = $&r100k"
+  wrdata psrr_{$tag}.txt rej
+  destroy all
+end
 .endc
 
 .end

@@ -22,6 +22,9 @@ X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
 .control
 * the stop lies just past 19.9 mA so that rounding keeps the last point
 dc Iload 0 19.91m 0.1m
+set wr_singlescale
+set wr_vecnames
+wrdata regulation.txt v(vout)
 
 * 200 points from 0.1 to 20 mA; the ends are read by index because
 * rounding can put 20 mA just outside a measure's interval

@@ -31,6 +31,9 @@ X1 vdd 0 vout vref trim0 trim1 trim2 trim3 n1 bin pudl_open
 .nodeset v(vout)=1.2 v(x1.xcore.dd)=0
 
 .control
+set wr_singlescale
+set wr_vecnames
+
 foreach il 0.1m 1m 10m 20m
   alterparam iload=$il
   reset
@@ -65,6 +68,7 @@ foreach il 0.1m 1m 10m 20m
   let fcm = fc/1e6
   let t0 = db(tmag[0])
   echo "load $il: crossover $&fcm MHz, margin $&pm deg, low-frequency gain $&t0 dB"
+  wrdata loop_{$il}a.txt tmag tdeg
   if $il = 0.1m
     echo "pm_light_deg = $&pm"
     echo "fc_light_mhz = $&fcm"

@@ -21,6 +21,9 @@ X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
 .save v(vout)
 
 .control
+set wr_singlescale
+set wr_vecnames
+
 let settle = 0
 let peak = 0
 let peaksettled = 0
@@ -30,6 +33,7 @@ foreach r 12k 60
     alterparam vrefpre=$pre
     reset
     tran 20n 100u
+    wrdata startup_{$r}_{$pre}.txt v(vout)
 
     let vfin = -999
     let vmax = -999

@@ -235,7 +235,7 @@ def simulate(folder: Path, name: str, text: str) -> str:
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?im)^\s*error\b", done.stdout):
+    if done.returncode != 0 or re.search(r"(?im)^\s*error\b", log):
         raise RuntimeError(f"ngspice failed on {name}.sp; see {folder / (name + '.log')}")
     check_log(log, f"{name}.sp")
     return done.stdout

@@ -1,0 +1,1094 @@
+===========================================
+PUDL 1.2 V capacitor-less LDO regulator
+===========================================
+
+1. Description
+==============
+
+PUDL is a low-dropout regulator on IHP SG13G2 that supplies a 1.2 V digital
+domain from a 2.25 to 2.75 V rail. It needs no external capacitor, only the
+domain's own 500 pF of on-chip decoupling. A folded-cascode error amplifier
+drives the pass array through a PMOS super source follower. The follower's
+bias is a 7 uA floor plus 1.5 % of the load, mirrored from 1:100 sense fingers
+inside the pass array, so the gate pole stays above the loop crossover from
+0.1 to 20 mA while the light-load quiescent current stays low. The amplifier's
+tail and folding sinks scale with the same sense current. A 4-bit trim moves
+the output in 4 mV steps.
+
+The core (amplifier, buffer, pass array, Miller and slew-aid capacitors) is
+drawn and signed off on its extracted netlist. The bias generator and the
+divider are schematic. Every device is an sg13_hv MOS, an rppd resistor or a
+cap_cmim capacitor.
+
+1.1 Features
+------------
+
+The main figures are listed below, each from the run named in Section 2.1.
+
+* 1.2 V output at 0.1 to 20 mA, 2.25 to 2.75 V supply, -40 to 125 C.
+* Phase margin at least 50.56 deg at every load and corner with 250 pF to
+  1 nF on the output (run A1, extracted core, small signal only).
+* Quiescent current 27.81 uA at 0.1 mA, tt, divider and bias included
+  (run E2, extracted core).
+* Output error after trim at most 4.37 mV over three corners, eight mismatch
+  seeds, -40 to 125 C and 2.25 to 2.75 V (run E2, extracted core).
+* Undershoot 152.9 mV at tt and 183.6 mV worst on a 1 to 20 mA step with
+  1 us edges (run E2, extracted core).
+* Drawn core of 52,311 um2 with zero DRC errors and an LVS match (run E2).
+
+1.2 Block diagram
+-----------------
+
+The signal path is shown below. The loop can be broken between n1 and bin,
+which the core brings out as two pins and pudl joins.
+
+.. code-block:: text
+
+                       +--------------+ ib_ea, ib_buf, ib_div
+                       |  pudl_bias   +-----------------+
+                       +--------------+                 v
+            +-----------------------------------------------------------+
+            | pudl_core (drawn)                                         |
+            |          +-------+ n1=bin +----------+ gate +-----------+ |
+   vref --->|----- (-) |pudl_ea+------->| pudl_buf +----->| pudl_pass +-+--+--> vout
+            |   +- (+) +---+---+        +----+-----+      +-----+-----+ |  |
+            |   |          ^ adapt <---------+----- sense <-----+       |  |
+            |   |          +---------- Cm 10 pF to vout ----------------+--+
+            +---+-------------------------------------------------------+  |
+                | fb  +-----------------------+                            |
+                +-----+ pudl_divider, 16 taps |<---------------------------+
+                      +-----------^-----------+
+                            trim3..trim0
+
+The drawn core is shown below (layout/pudl_core.tcl, ``make picture``).
+
+.. figure:: pudl_core_layout.png
+   :width: 60 %
+
+   pudl_core as drawn in Magic.
+
+1.3 Pins
+--------
+
+The pins of pudl are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 12 56
+
+   * - Pin
+     - Type
+     - Direction
+     - Range
+   * - vdd
+     - supply
+     - in
+     - 2.25 to 2.75 V
+   * - vss
+     - ground
+     - in
+     - 0 V
+   * - vout
+     - supply
+     - out
+     - 1.2 V + 4c mV, 0.1 to 20 mA, 500 pF on chip outside the IP
+   * - vref
+     - analog
+     - in
+     - 0.6 V from the chip's reference, high impedance
+   * - trim3..trim0
+     - digital, static
+     - in
+     - 0 or vdd, two's complement code c from -8 to 7, an open pin reads 0
+
+1.4 Operating conditions and absolute ratings
+---------------------------------------------
+
+The operating conditions are listed below. The sign-off rows are judged over
+them at the three corners of Section 2.1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply vdd (V)
+     - 2.25
+     - 2.5
+     - 2.75
+   * - Temperature (C)
+     - -40
+     - 27
+     - 125
+   * - Load current (mA)
+     - 0.1
+     -
+     - 20
+   * - Reference vref (V)
+     -
+     - 0.6
+     -
+   * - Output capacitor (pF)
+     -
+     - 500
+     -
+
+No absolute rating of its own is stated for PUDL. The absolute ratings are
+those of the kit's sg13_hv devices. The kit's overview (IHP Open Source PDK,
+section SG13G2 Process Node) gives the thick oxide as a module for a 3.3 V
+supply, and the kit's ngspice model parameters of the hv MOS devices set their
+safe-operating-area checks at 3.0 V for VGS, VGD, VGB and VDS and at 1.6 V
+for VDB and VSB. The kit's process specification, which holds the device
+ratings, is a PDF that has not been checked for this datasheet.
+
+2. Electrical characteristics
+=============================
+
+2.1 Runs
+--------
+
+Every figure in this datasheet names its run. The runs are listed below. The
+three sign-off corners are tt (2.5 V, 27 C), slow_cold (ss, 2.25 V, -40 C) and
+fast_hot (ff, 2.75 V, 125 C), with the rppd, MIM and HBT corners as in
+signoff/pudl.limits.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 30
+
+   * - Run
+     - What was run
+     - Netlist
+   * - E2
+     - ``.ci/run`` on a fresh clone of commit 44e5379. SIGNOFF OPEN for
+       signoff/pudl.toml, SIGNOFF PASS for signoff/pudl_core.toml.
+     - extracted core
+   * - S4
+     - ``signoff sim signoff/pudl.toml BENCHES --schematic --corner
+       tt,slow_cold,fast_hot`` on commit e869ced, outside CI.
+     - schematic
+   * - D1
+     - ``signoff sim signoff/pudl.toml BENCH --corner tt`` for stability, psrr,
+       loadstep, startup, regulation and divider, and psrr and regulation also
+       at slow_cold and fast_hot, one bench and corner a run, on commit
+       44e5379 with the decks' curve output and the extra supply rejection
+       loads added. Every figure that these decks printed in run E2 at the same
+       corner was printed unchanged.
+     - extracted core
+   * - A1
+     - ``make application`` on the tree of run D1, outside CI.
+     - extracted core
+
+"Extracted core" is pudl_core from its Magic extraction (wiring capacitance,
+no wire resistance) with the bias generator and the divider from their
+schematics. signoff's own tables print these rows as "met on the schematic"
+because two of the three cells are schematic. The divider and bias benches
+simulate their block's schematic alone, and the layout rule rows measure the
+drawn GDS.
+
+2.2 Sign-off rows, extracted core
+---------------------------------
+
+The tables below were generated by scripts/datasheet_tables.py (``make
+datasheet RUN_DIR=... RUN=...``) from run E2's spec/values.csv and report.json
+of both configurations, with each row's limit from the configuration and its
+included limits file, and pasted here unchanged. The typical figure is the tt
+figure, or the range over the tt points for rows with mismatch seeds. The
+worst figure is the one nearest to or farthest past the limit over the
+corners, or the largest where a row has no limit. A pending row's reason is
+the one signoff/pending gave in that run, shortened to its cause. Run E2's
+tables were generated with the configuration files of its commit.
+
+The rows of configuration pudl in run E2 are listed below.
+
+.. list-table:: Configuration pudl, run E2
+   :header-rows: 1
+   :widths: 34 12 12 18 10 14
+
+   * - Row
+     - Limit
+     - Typical (tt)
+     - Worst
+     - Netlist
+     - Status
+   * - ``function_typical``
+
+       whole circuit from a 10 us supply ramp, worst \|VOUT - 1.2 V\| at the 0.1 and 20 mA plateaus, code 0
+     - at most 60 mV
+     - 1.201 mV
+     - tt only
+     - extracted core
+     - met
+   * - ``function``
+
+       whole circuit from a 10 us supply ramp, worst \|VOUT - 1.2 V\| at the 0.1 and 20 mA plateaus, code 0
+     - at most 60 mV
+     - 1.201 mV
+     - 2.668 mV (slow_cold)
+     - extracted core
+     - met
+   * - ``trimmed_error``
+
+       worst \|VOUT - 1.2 V\| from 0.1 to 20 mA with the code that the trim procedure picked at 10 mA, 2.5 V and 27 C
+     - at most 18 mV
+     - 0.44 to 2.17 mV
+     - 4.37 mV (slow_cold, -40 C, 2.25 V, seed 1)
+     - extracted core
+     - met
+   * - ``untrimmed_error``
+
+       reported, not bound: the trim reading at code 0 less 1.2 V
+     - none
+     - 0.44 to 4.93 mV
+     - 4.97 mV (slow_cold, 125 C, 2.25 V, seed 7)
+     - extracted core
+     - stretch, reported
+   * - ``load_regulation``
+
+       \|VOUT(0.1 mA) - VOUT(20 mA)\|
+     - at most 10 mV
+     - 1.088 mV
+     - 2.478 mV (slow_cold)
+     - extracted core
+     - met
+   * - ``phase_margin_light``
+
+       loop broken at the buffer input, 0.1 mA, 500 pF
+     - at least 45 deg
+     - 70.12 deg
+     - 63.69 deg (fast_hot)
+     - extracted core
+     - met
+   * - ``phase_margin_heavy``
+
+       loop broken at the buffer input, 20 mA, 500 pF
+     - at least 45 deg
+     - 81.84 deg
+     - 81.54 deg (fast_hot)
+     - extracted core
+     - met
+   * - ``buffer_stability``
+
+       local loop of the super source follower: 10 mV input step into the pass gate, at its 0.1 mA and 20 mA bias
+     - at most 20 %
+     - 17.08 %
+     - 17.14 % (slow_cold)
+     - extracted core
+     - met
+   * - ``undershoot``
+
+       1 to 20 mA load step with 1 us edges, 500 pF
+     - at most 250 mV
+     - 152.9 mV
+     - 183.6 mV (fast_hot)
+     - extracted core
+     - met
+   * - ``psrr_10k``
+
+       10 kHz, 10 mA load
+     - at least 40 dB
+     - 44.85 dB
+     - 44.02 dB (fast_hot)
+     - extracted core
+     - met
+   * - ``psrr_100k``
+
+       100 kHz, 10 mA load
+     - at least 25 dB
+     - 24.86 dB
+     - 24.04 dB (fast_hot)
+     - extracted core
+     - stretch, missed
+   * - ``quiescent_current``
+
+       supply current less load current at 0.1 mA, divider included, from a transient
+     - at most 50 uA
+     - 27.81 uA
+     - tt only
+     - extracted core
+     - met
+   * - ``quiescent_current_stretch``
+     - at most 30 uA
+     - 27.81 uA
+     - tt only
+     - extracted core
+     - stretch, met
+   * - ``startup_time``
+
+       from the start of a 10 us supply ramp until VOUT stays within 2% of its final value
+     - at most 50 us
+     - 13.16 us
+     - 17.73 us (slow_cold)
+     - extracted core
+     - met
+   * - ``startup_peak``
+
+       highest VOUT during start-up
+     - at most 1.32 V
+     - 1.212 V
+     - 1.212 V (tt)
+     - extracted core
+     - met
+   * - ``bias_startup``
+
+       from the start of a 10 us supply ramp until the bias current stays within 10% of its final value
+     - at most 20 us
+     - 7.173 us
+     - 7.498 us (slow_cold)
+     - schematic
+     - met
+   * - ``model_agreement``
+
+       \|model - transistors\| / transistors on the 1 to 20 mA undershoot, model parameters from block simulations at the same corner
+     - at most 25 %
+     - none
+     - none
+     - none
+     - not measured, pending: the real-number SystemVerilog model, its block parameter runs and the model bench are not built yet
+   * - ``release_peak``
+
+       highest VOUT after a 20 to 1 mA and a 20 to 0.1 mA release with 1 us edges
+     - at most 1.32 V
+     - 1.47 V
+     - 1.514 V (fast_hot)
+     - extracted core
+     - unmet, pending: three attempts in the design notes (Load release) left it unmet
+   * - ``wakeup_dip``
+
+       fall of VOUT below its level before a 0.1 to 20 mA load step with a 1 us edge
+     - at most 250 mV
+     - 304.3 mV
+     - 373.6 mV (fast_hot)
+     - extracted core
+     - unmet, pending: a load rise from 0.1 mA slews at the light-load tail and buffer floor
+   * - ``divider_step_min``
+
+       smallest output step between adjacent trim codes, signed, so a swapped tree fails
+     - at least 3.8 mV
+     - 3.997 mV
+     - 3.989 mV (slow_cold)
+     - schematic
+     - met
+   * - ``divider_step_max``
+
+       largest output step between adjacent trim codes
+     - at most 4.2 mV
+     - 4.003 mV
+     - 4.003 mV (tt)
+     - schematic
+     - met
+   * - ``divider_open_pin``
+
+       output moved by open trim pins (trim1 alone, all four) against code 0
+     - at most 0.5 mV
+     - 1.832e-09 mV
+     - 1.983e-09 mV (slow_cold)
+     - schematic
+     - met
+   * - ``divider_open_supply``
+
+       divider supply current with the trim pins open
+     - at most 5 uA
+     - 1.11 uA
+     - 1.114 uA (slow_cold)
+     - schematic
+     - met
+   * - ``divider_flatness``
+
+       deviation of fb/vout up to 50 MHz from its 1 kHz value
+     - at most 1 dB
+     - 0.2125 dB
+     - 0.6146 dB (slow_cold)
+     - schematic
+     - met
+   * - ``startup_peak_vref_first``
+
+       highest VOUT over a 10 us supply ramp with the reference settled at 0.6 V before the supply rises (second plan review, case 1)
+     - at most 1.32 V
+     - 1.212 V
+     - 1.212 V (tt)
+     - extracted core
+     - met
+   * - ``amplifier_low_swing``
+
+       lowest amplifier output with fb 50 mV below vref, the buffer and pass array as its load
+     - at most 0.25 V
+     - 0.0795 V
+     - 0.1372 V (fast_hot)
+     - extracted core
+     - met
+   * - ``pass_drive``
+
+       pass current into 1.2 V with the buffer input at 0.25 V, behind the 1 ohm supply feed
+     - at least 24 mA
+     - 84.51 mA
+     - 31.18 mA (slow_cold)
+     - extracted core
+     - met
+   * - ``pass_cutoff``
+
+       pass current into 1.2 V with fb 50 mV above vref, against 70 % of 0.1 mA plus the 5 uA divider string
+     - at most 73 uA
+     - 0.0001683 uA
+     - 0.3361 uA (fast_hot)
+     - extracted core
+     - met
+   * - ``line_step_peak``
+
+       highest VOUT when the supply steps from 2.25 to 2.75 V in 1 us at 0.1 mA
+     - at most 1.32 V
+     - 1.511 V
+     - 1.539 V (slow_cold)
+     - extracted core
+     - unmet, pending: n1 cannot follow a 0.5 V/us supply edge at 0.1 mA (PUDL design review findings, Section 4, F1)
+   * - ``recovery_peak``
+
+       highest VOUT after the supply returns from a sag into dropout (1.0 to 2.0 V, held 5 to 20 us, 1 and 10 us return edges) at 12 kOhm and 60 Ohm; the digital domain sees a return from a dip as it sees a power-up, whose ceiling is 1.32 V
+     - at most 1.32 V
+     - 1.915 V
+     - 2.121 V (fast_hot)
+     - extracted core
+     - unmet, pending: after a supply sag n1 and the pass gate sit about 1 V low and the pass device is overdriven while the supply returns
+   * - ``lub_tie_distance``
+
+       largest distance from any part of N+ active outside an n-well to a substrate tie in the drawn core (LU.b)
+     - at most 20 um
+     - 13.65 um
+     - tt only
+     - drawn layout
+     - met
+   * - ``wide_metal_spacing``
+
+       smallest space less the required space beside a wide line on Metal1 to Metal5 and TopMetal2 in the drawn core
+     - at least 0 um
+     - 0.16 um
+     - tt only
+     - drawn layout
+     - met
+
+The rows of configuration pudl_core in run E2 are listed below.
+
+.. list-table:: Configuration pudl_core, run E2
+   :header-rows: 1
+   :widths: 34 12 12 18 10 14
+
+   * - Row
+     - Limit
+     - Typical (tt)
+     - Worst
+     - Netlist
+     - Status
+   * - ``buffer_stability``
+
+       local loop of the super source follower on the drawn core: 10 mV step at the buffer input into the pass gate, at its 0.1 mA and 20 mA bias
+     - at most 20 %
+     - 17.08 %
+     - 17.14 % (slow_cold)
+     - extracted core
+     - met
+
+Four rows of the regulator are unmet in run E2 and stand in signoff/pending:
+the peak after a load release (release_peak), the dip on a load rise from
+0.1 mA (wakeup_dip), the peak on a 0.5 V/us supply edge (line_step_peak) and
+the peak after a supply sag into dropout (recovery_peak). The status column
+gives the cause of each as the pending list states it. The model row
+(model_agreement) is not measured in run E2 because the model bench did not
+exist yet.
+
+2.3 Sign-off rows, schematic
+----------------------------
+
+The schematic figures of run S4 are listed below, as given in the project's
+results table for that run. No limit differs from Section 2.2.
+
+.. list-table:: Configuration pudl, run S4, schematic
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Row
+     - Limit
+     - Typical (tt)
+     - Worst
+   * - function_typical (mV)
+     - at most 60
+     - 1.201
+     - tt only
+   * - function (mV)
+     - at most 60
+     - 1.201
+     - 2.669 (slow_cold)
+   * - trimmed_error (mV)
+     - at most 18
+     - 0.54 to 2.54
+     - 4.1 (slow_cold, -40 C, 2.25 V, seed 2)
+   * - untrimmed_error (mV)
+     - reported
+     - 1.14 to 8.04
+     - 8.22 (slow_cold, 27 C, 2.25 V, seed 5)
+   * - load_regulation (mV)
+     - at most 10
+     - 1.087
+     - 1.087 (tt); slow_cold 0.1853 from the transient fallback [#fallback]_
+   * - phase_margin_light (deg)
+     - at least 45
+     - 69.22
+     - 63.03 (fast_hot); slow_cold 85.33 from the transient fallback [#fallback]_
+   * - phase_margin_heavy (deg)
+     - at least 45
+     - 79.19
+     - 78.85 (fast_hot)
+   * - buffer_stability (%)
+     - at most 20
+     - 10.38
+     - 10.87 (slow_cold)
+   * - undershoot (mV)
+     - at most 250
+     - 148.5
+     - 178.4 (fast_hot)
+   * - psrr_10k (dB)
+     - at least 40
+     - 44.85
+     - 44.03 (fast_hot)
+   * - psrr_100k (dB)
+     - at least 25 (stretch)
+     - 24.87
+     - 24.05 (fast_hot)
+   * - quiescent_current (uA)
+     - at most 50
+     - 27.81
+     - tt only
+   * - quiescent_current_stretch (uA)
+     - at most 30 (stretch)
+     - 27.81
+     - tt only
+   * - startup_time (us)
+     - at most 50
+     - 13.04
+     - 17.59 (slow_cold)
+   * - startup_peak (V)
+     - at most 1.32
+     - 1.216
+     - 1.216 (tt)
+   * - bias_startup (us)
+     - at most 20
+     - 7.173
+     - 7.498 (slow_cold)
+   * - release_peak (V)
+     - at most 1.32, own
+     - 1.47
+     - 1.514 (fast_hot)
+   * - wakeup_dip (mV)
+     - at most 250, own
+     - 299.1
+     - 365.4 (fast_hot)
+   * - amplifier_low_swing (V)
+     - at most 0.25, own
+     - 0.0795
+     - 0.1372 (fast_hot)
+   * - pass_drive (mA)
+     - at least 24, own
+     - 84.51
+     - 31.18 (slow_cold)
+   * - pass_cutoff (uA)
+     - at most 73, own
+     - 0.00017
+     - 0.3369 (fast_hot)
+   * - startup_peak_vref_first (V)
+     - at most 1.32, own
+     - 1.216
+     - 1.216 (tt)
+   * - line_step_peak (V)
+     - at most 1.32, own
+     - 1.513
+     - 1.542 (slow_cold)
+   * - recovery_peak (V)
+     - at most 1.32, own
+     - 1.924
+     - 2.103 (fast_hot)
+   * - divider_step_min (mV)
+     - at least 3.8, own
+     - 3.997
+     - 3.989 (slow_cold)
+   * - divider_step_max (mV)
+     - at most 4.2, own
+     - 4.003
+     - 4.003 (tt)
+   * - divider_open_pin (mV)
+     - at most 0.5, own
+     - 1.8e-09
+     - 2e-09 (slow_cold)
+   * - divider_open_supply (uA)
+     - at most 5, own
+     - 1.11
+     - 1.114 (slow_cold)
+   * - divider_flatness (dB)
+     - at most 1, own
+     - 0.2125
+     - 0.6146 (slow_cold)
+
+.. [#fallback] At slow_cold on the schematic, the regulation bench's 0.1 mA
+   point and the stability bench's 0.1 mA operating point came from ngspice's
+   transient fallback in run S4, so those two figures are not DC solutions.
+   The worst column gives the worst of the DC solutions beside them. The
+   extracted core converges at every point (PUDL design notes, Section 10.5).
+
+3. Typical curves
+=================
+
+The curves below were drawn by scripts/datasheet_plots.py from run D1, whose
+decks wrote each curve into its run folder. Run E2 predates the curve output,
+so none of its run folders holds a curve. Every figure quoted beside a curve
+is a printed figure of run D1 unless it is said to be read from a curve, and
+where run E2 printed the same figure it is identical. All curves are at tt and code 0 unless named otherwise.
+
+3.1 Loop gain
+-------------
+
+The loop is broken at the buffer input (n1 to bin) with Tian's two injections,
+and T is the return ratio there. At 0.1 mA the crossover is 0.648 MHz with
+70.12 deg of phase margin, at 20 mA 21.12 MHz with 81.84 deg (run D1).
+
+.. figure:: plots/loop_gain.png
+
+   Loop gain magnitude and phase at 0.1 and 20 mA, 500 pF.
+
+3.2 Supply rejection
+--------------------
+
+The rejection is taken from the vdd pin, behind the 1 ohm supply feed, to
+vout. The sign-off rows judge only the 10 mA curve. At light load the
+rejection is much lower, and so is the loop gain, which at 10 kHz is 53.6 dB
+at 0.1 mA against 88.4 dB at 20 mA (run D1, read from the curves of Section
+3.1). The figures at 10 and 100 kHz are listed below (run D1). At 0.1 mA and
+10 kHz the rejection is 25.88 dB at slow_cold and 27.93 dB at fast_hot (run
+D1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Load
+     - 10 kHz (dB)
+     - 100 kHz (dB)
+     - Printed as
+   * - 0.1 mA
+     - 26.56
+     - 6.89
+     - psrr_10k_0p1ma_db, psrr_100k_0p1ma_db
+   * - 1 mA
+     - 31.49
+     - 11.70
+     - psrr_10k_1ma_db, psrr_100k_1ma_db
+   * - 10 mA
+     - 44.85
+     - 24.86
+     - psrr_10k_db, psrr_100k_db
+   * - 20 mA
+     - 49.24
+     - 29.37
+     - psrr_10k_20ma_db, psrr_100k_20ma_db
+
+.. figure:: plots/psrr.png
+
+   Supply rejection against frequency at 0.1, 1, 10 and 20 mA.
+
+3.3 Load steps
+--------------
+
+The load steps from 1 to 20 mA, back to 1 mA, up again and to 0.1 mA, each
+with a 1 us edge. The undershoot is 152.9 mV. The release to 1 mA peaks at
+1.368 V and the release to 0.1 mA at 1.470 V, above the 1.32 V of the
+release_peak row (run D1).
+
+.. figure:: plots/load_step.png
+
+   vout and load at the first rise and at both releases.
+
+3.4 Start-up
+------------
+
+The supply ramps from 0 to 2.5 V in 10 us, starting at 1 us, into 12 kOhm
+(0.1 mA) and 60 Ohm (20 mA), with the reference ramping with the supply and
+with it settled before. vout settles within 2 % in 13.16 us and peaks at
+1.212 V, the worst of the four cases (run D1).
+
+.. figure:: plots/startup.png
+
+   vout from the supply ramp at both loads, reference with the supply (solid)
+   and settled first (dashed).
+
+3.5 Output against load
+-----------------------
+
+The load is swept from 0.1 to 20 mA at code 0. vout falls by 1.088 mV at tt,
+2.478 mV at slow_cold and 0.479 mV at fast_hot (run D1, identical to run E2).
+
+.. figure:: plots/regulation.png
+
+   vout against load at the three corners.
+
+3.6 Output against trim code
+----------------------------
+
+No sign-off deck runs the whole regulator over the trim codes. The divider
+bench gives the output that each code sets with fb held at the 0.6 V
+reference, which is the divider's ratio alone. The steps lie from 3.997 to
+4.003 mV and code 0 sits 0.0195 mV from 1.2 V (run D1, divider schematic).
+
+.. figure:: plots/trim_code.png
+
+   Output set by the divider against code, and its offset from 1.2 V + 4c mV.
+
+4. Trim
+=======
+
+4.1 Procedure
+-------------
+
+vout is read once at code 0, 10 mA, 2.5 V and 27 C. The trim procedure then
+picks the code below, limited to -8..7, and the chip drives trim3..trim0 with
+its two's complement bits.
+
+.. code-block:: text
+
+   c = round((1.2 V - reading) / 4 mV)
+
+``python3 -m pudl_trim.trim READING_V`` prints the code, the four pin levels
+and whether the code was clamped. The trim bench (benches/trim.py) takes the
+reading on each mismatch sample of the extracted core, applies the picked
+code, and sweeps the load from 0.1 to 20 mA at every temperature and supply of
+the trimmed_error row.
+
+4.2 Residues per corner and seed
+--------------------------------
+
+The table below was generated by scripts/residues.py (``make residues``) from
+run E2's spec/values.csv and converted to this document's table format with
+its figures unchanged. It lists the worst trimmed and untrimmed error of each
+corner and mismatch seed over the six temperature and supply points (-40, 27
+and 125 C at 2.25 and 2.75 V), extracted core. 0 of 24 corner and seed pairs
+miss the 18 mV limit after trim.
+
+.. list-table:: Trim residues, run E2, extracted core
+   :header-rows: 1
+   :widths: 14 8 18 20 18 22
+
+   * - Corner
+     - Seed
+     - Worst trimmed error (mV)
+     - At
+     - Worst untrimmed error (mV)
+     - At
+   * - tt
+     - 1
+     - 1.98
+     - -40 C, 2.25 V
+     - 1.98
+     - -40 C, 2.25 V
+   * - tt
+     - 2
+     - 2.17
+     - -40 C, 2.75 V
+     - 2.98
+     - 125 C, 2.25 V
+   * - tt
+     - 3
+     - 0.89
+     - 27 C, 2.25 V
+     - 0.89
+     - 27 C, 2.25 V
+   * - tt
+     - 4
+     - 1.91
+     - 125 C, 2.25 V
+     - 1.91
+     - 125 C, 2.25 V
+   * - tt
+     - 5
+     - 0.71
+     - 125 C, 2.75 V
+     - 0.71
+     - 125 C, 2.75 V
+   * - tt
+     - 6
+     - 1.18
+     - 27 C, 2.25 V
+     - 1.18
+     - 27 C, 2.25 V
+   * - tt
+     - 7
+     - 2.11
+     - -40 C, 2.75 V
+     - 4.93
+     - 125 C, 2.25 V
+   * - tt
+     - 8
+     - 1.82
+     - 27 C, 2.25 V
+     - 1.82
+     - 27 C, 2.25 V
+   * - slow_cold
+     - 1
+     - 4.37
+     - -40 C, 2.25 V
+     - 4.37
+     - -40 C, 2.25 V
+   * - slow_cold
+     - 2
+     - 1.86
+     - -40 C, 2.75 V
+     - 3.43
+     - 27 C, 2.25 V
+   * - slow_cold
+     - 3
+     - 2.70
+     - 27 C, 2.25 V
+     - 2.70
+     - 27 C, 2.25 V
+   * - slow_cold
+     - 4
+     - 1.94
+     - 125 C, 2.25 V
+     - 1.94
+     - 125 C, 2.25 V
+   * - slow_cold
+     - 5
+     - 1.77
+     - -40 C, 2.25 V
+     - 1.77
+     - -40 C, 2.25 V
+   * - slow_cold
+     - 6
+     - 2.56
+     - 27 C, 2.25 V
+     - 2.56
+     - 27 C, 2.25 V
+   * - slow_cold
+     - 7
+     - 1.96
+     - -40 C, 2.75 V
+     - 4.97
+     - 125 C, 2.25 V
+   * - slow_cold
+     - 8
+     - 2.09
+     - 27 C, 2.25 V
+     - 2.09
+     - 27 C, 2.25 V
+   * - fast_hot
+     - 1
+     - 0.96
+     - -40 C, 2.25 V
+     - 0.96
+     - -40 C, 2.25 V
+   * - fast_hot
+     - 2
+     - 2.76
+     - 125 C, 2.25 V
+     - 2.76
+     - 125 C, 2.25 V
+   * - fast_hot
+     - 3
+     - 0.38
+     - -40 C, 2.75 V
+     - 0.38
+     - -40 C, 2.75 V
+   * - fast_hot
+     - 4
+     - 1.86
+     - 125 C, 2.25 V
+     - 1.86
+     - 125 C, 2.25 V
+   * - fast_hot
+     - 5
+     - 0.69
+     - 125 C, 2.75 V
+     - 0.69
+     - 125 C, 2.75 V
+   * - fast_hot
+     - 6
+     - 0.58
+     - 27 C, 2.25 V
+     - 0.58
+     - 27 C, 2.25 V
+   * - fast_hot
+     - 7
+     - 2.24
+     - -40 C, 2.75 V
+     - 4.87
+     - 125 C, 2.25 V
+   * - fast_hot
+     - 8
+     - 2.02
+     - 27 C, 2.25 V
+     - 2.02
+     - 27 C, 2.25 V
+
+5. Application
+==============
+
+5.1 Output capacitor
+--------------------
+
+The loop was run with 250 pF, 500 pF and 1 nF on vout at four loads and the
+three corners in run A1 (``make application``, which is ``signoff sim
+benches/application.toml cload --corner tt,slow_cold,fast_hot -j 2``). The
+deck benches/cload.sp is the stability bench with the output capacitor as the
+parameter cload. The phase margins are listed below (deg, extracted core). The
+500 pF figures equal those of the stability bench in run E2.
+
+.. list-table:: Phase margin against output capacitor, run A1
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - Capacitor
+     - 0.1 mA
+     - 1 mA
+     - 10 mA
+     - 20 mA
+   * - tt
+     - 250 pF
+     - 76.4
+     - 75.8
+     - 76.4
+     - 77.4
+   * - tt
+     - 500 pF
+     - 70.1
+     - 78.8
+     - 81.3
+     - 81.8
+   * - tt
+     - 1 nF
+     - 58.5
+     - 74.2
+     - 76.8
+     - 76.8
+   * - slow_cold
+     - 250 pF
+     - 77.8
+     - 76.2
+     - 77.2
+     - 78.2
+   * - slow_cold
+     - 500 pF
+     - 73.6
+     - 79.6
+     - 81.6
+     - 82.3
+   * - slow_cold
+     - 1 nF
+     - 63.6
+     - 75.9
+     - 77.1
+     - 77.5
+   * - fast_hot
+     - 250 pF
+     - 73.2
+     - 75.6
+     - 75.6
+     - 76.5
+   * - fast_hot
+     - 500 pF
+     - 63.7
+     - 77.4
+     - 81.0
+     - 81.5
+   * - fast_hot
+     - 1 nF
+     - 50.6
+     - 71.2
+     - 76.3
+     - 76.3
+
+The smallest margin is 50.56 deg at fast_hot, 0.1 mA, 1 nF, against the
+45 deg of the phase margin rows. At 0.1 mA and tt the crossover falls from
+1.235 MHz at 250 pF to 0.648 MHz at 500 pF and 0.363 MHz at 1 nF, and the
+margin falls with it (run A1). No capacitor outside 250 pF to 1 nF was run,
+and no transient bench was run with a capacitor other than 500 pF.
+
+5.2 Reference and supply sources
+--------------------------------
+
+Every whole-regulator bench drives the pins as listed below
+(benches/pudl_pins.inc). No other source impedance was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Pin
+     - Drive in the benches
+   * - vdd
+     - the bench's supply source through 1 ohm of feed resistance
+   * - vref
+     - 0.6 V through 20 kOhm, with 1 pF from vref to ground
+   * - trim3..trim0
+     - a static source through 1 kOhm each
+   * - vout
+     - 500 pF to ground, plus the bench's load
+
+5.3 Open trim pins
+------------------
+
+Each trim pin is pulled to vss by a current sink designed for 0.05 uA in the
+divider schematic, so an open pin reads 0. The divider bench opens trim1 alone
+and then all four pins through 1 TOhm with their sources at vdd, and compares
+the output that the divider sets with that of code 0. The figures are listed
+below (run E2, divider schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Limit
+     - tt
+     - Worst
+   * - Output moved by open pins (mV)
+     - at most 0.5
+     - 1.832e-09
+     - 1.983e-09 (slow_cold)
+   * - Divider supply current, pins open (uA)
+     - at most 5
+     - 1.11
+     - 1.114 (slow_cold)
+
+6. Model
+========
+
+The real-number model of the regulator and its bench are described here.
+
+**To be filled from the final sign-off run:** the model's ports, its
+parameters with the block simulations that give them, and the agreement table
+below regenerated by scripts/datasheet_tables.py from that run.
+
+The model's agreement table of run E2 is given below as the generator wrote
+it. Run E2 has no model bench.
+
+The model's undershoot on the 1 to 20 mA step against the transistors' in run E2 is listed below.
+
+.. list-table:: Model agreement, run E2
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Model undershoot (mV)
+     - Transistors' undershoot (mV)
+     - Error (%)
+   * - tt
+     - not in this run
+     - not in this run
+     - not in this run
+   * - slow_cold
+     - not in this run
+     - not in this run
+     - not in this run
+   * - fast_hot
+     - not in this run
+     - not in this run
+     - not in this run

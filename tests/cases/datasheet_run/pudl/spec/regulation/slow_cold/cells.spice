@@ -1,0 +1,7 @@
+* The cells of bench regulation
+* pudl_core, extracted by Magic
+.subckt pudl_core vdd vss
+.ends
+* pudl_bias
+.subckt pudl_bias vdd vss
+.ends
