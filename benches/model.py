@@ -95,6 +95,7 @@ def regulator_dc_figures(sink: list[float], vout: list[float], isup: list[float]
         "iq0_a": iq0,
         "kq": kq,
         "n1_v": [measure.interpolate(load, n1, end) for end in ends],
+        "points": [min(range(len(load)), key=lambda index: abs(load[index] - end)) for end in ends],
     }
 
 
@@ -217,7 +218,7 @@ def measure_parameters(runs: Runs, kinds: dict[str, str], vdd: float) -> tuple[d
                 values[name], sources[name] = value, source
 
     # whole regulator, DC
-    runs.run("regulator_dc", blocks.regulator_dc(header, netlist), ("regulator_dc.txt",))
+    runs.run("regulator_dc", blocks.regulator_dc(header, netlist), ("regulator_dc.txt", "regulator_dc.raw"))
     with reading("block run regulator_dc"):
         sink, (vout, isup, n1) = runs.table("regulator_dc.txt", 3)
         dc = regulator_dc_figures(sink, vout, isup, n1)
@@ -227,8 +228,19 @@ def measure_parameters(runs: Runs, kinds: dict[str, str], vdd: float) -> tuple[d
            f"regulator_dc: supply less load current, line fit over 0.1 to 20 mA ({whole})")
 
     # whole regulator, loop
-    runs.run("regulator_loop", blocks.regulator_loop(header, netlist),
-             tuple(f"loop_{index}.txt" for index in range(len(LOOP_LOADS))))
+    # At -40 C an operating point of the loop can fail every stepping method,
+    # so a load that fails is run once more, started from the DC sweep's whole
+    # solution at that load; a second failure stops the bench.
+    for index, load in enumerate(LOOP_LOADS):
+        name, outputs = f"regulator_loop_{index}", (f"loop_{index}.txt",)
+        try:
+            runs.run(name, blocks.regulator_loop(header, netlist, index, load), outputs)
+        except BlockError as problem:
+            point = dc["points"][index]
+            note(f"{problem}; run again from the DC sweep's point {point}")
+            with reading("block run regulator_dc"):
+                starts = blocks.sweep_starts((folder / "regulator_dc.raw").read_text(), point)
+            runs.run(f"{name}_from_sweep", blocks.regulator_loop(header, netlist, index, load, starts), outputs)
     with reading("block run regulator_loop"):
         loop = regulator_loop_figures(folder)
     for index, load in enumerate(LOOP_LOADS):

@@ -7,11 +7,12 @@ PUDL design notes
 
 Each note below is a failure met while PUDL was designed, with its cause and
 its fix. Every figure is from the schematic at the corner named, except in
-Section 10, where each figure says whether it comes from the extracted core
-or the schematic. Where a run
-is named (a ``signoff sim`` of one bench at one corner, or run S3, the
-``.ci/run`` of the results table), the figure is the one it printed. The other
-figures come from exploratory runs of the named bench on a working copy of the
+Sections 10 and 11, where each figure says whether it comes from the
+extracted core, the schematic or the model; in Section 11 the transistor
+undershoots are those of the extracted core. Where a run is named (a
+``signoff sim`` of one bench at one corner, or run S3, the ``.ci/run`` of the
+results table), the figure is the one it printed. The other figures come from
+exploratory runs of the named bench on a working copy of the
 netlists at the time of the failure; those runs are not kept.
 
 2. Error amplifier
@@ -446,3 +447,88 @@ ngspice on seed 1), so splitting the schematic's multi-finger devices into
 fingers should not change the spread. The cause is not found yet. The
 trimmed error meets its row on both netlists; the residue table of the
 README is the extracted one.
+
+11. Model
+=========
+
+11.1 Model undershoot a third low
+---------------------------------
+
+The first model interpolated the loop crossover and zero linearly in the
+logarithm of the load between the four measured loads (0.1, 1, 10 and
+20 mA). Its undershoot on the 1 to 20 mA step was 100.6, 89.2 and 124.1 mV
+at tt, slow_cold and fast_hot against 152.9, 135.4 and 183.6 mV on the
+extracted core, 32 to 34 % low against the 25 % of the specification
+(``signoff sim signoff/pudl.toml model`` at each corner). The crossover
+follows a power of the load (about I^0.65 from 1 to 10 mA at tt), so the
+linear interpolation put it 30 % high at 3 mA, and the dip forms in the
+first 200 ns of the edge while the pass current rises from 1 to about 5 mA.
+Both are now interpolated as straight lines on log-log axes, which gave 4.0,
+5.3 and 0.7 % with the zero still read from the loop phase.
+
+11.2 Loop zero hidden in the loop phase
+---------------------------------------
+
+The zero was read first as the highest frequency below crossover where the
+loop phase rises through -135 degrees. With the tail's load-share device
+XMPT2 switched off (its gate on vdd, the first choice of the planted model
+fault) the phase at 1 mA never fell below -128 degrees, because the
+amplifier's own output pole lies close to the zero, so the model bench
+stopped without a figure. The zero is now read from the amplifier block as
+beta gm1 / (2 pi Cm), with gm1 the amplifier's transconductance into the held
+n1 at 1 kHz at each load and beta = vref / v0. The agreement is then 6.31 %
+at tt, 9.30 % at slow_cold and 0.14 % at fast_hot (model bench runs at each
+corner, the same figures as in run E3).
+
+11.3 Load share fitted below zero
+---------------------------------
+
+With XMPT2 off, the tail's load share, a straight-line fit of the
+amplifier's pull current over the four loads, came out at -3.8e-5 A/A, and
+the parameter reader rejected it as a wrong sign. A share is a fitted slope
+and may fall a little below zero where no device carries it, so the reader
+now accepts either sign for the two shares and holds the current that each
+gives at the highest loop load, floor plus share times 20 mA, above zero. A
+swapped sign of a healthy share still fails that test.
+
+11.4 Planted model fault without a figure at slow_cold
+------------------------------------------------------
+
+With XMPT2 off, the model's undershoot at tt was 460.4 mV against 336.5 mV
+of the transistors, but at slow_cold the regulator no longer regulated at
+20 mA (vout fell to -1.41 V in the DC load sweep), because the folding
+sinks keep their load share while the tail loses its own. The model bench
+gave no figure there, and in run E3 signoff did not count the fault as
+caught. A Miller capacitor of four times the area (58 um units) instead made
+the loop at 0.1 mA unstable at fast_hot (margin -30 degrees) and left vout
+at 1.36 V after start-up at tt. The planted fault is now the adapt diode
+drawn with 50 fingers instead of 5, which cuts the tail's and the sinks'
+shares alike and keeps the DC point. Its 10 and 20 mA loop points at
+-40 C then failed every stepping method. Starting every loop load from n1 of
+the DC load sweep failed the healthy 20 mA point at slow_cold instead, so
+each loop load now runs first as in the stability bench, and a load whose
+operating point fails runs once more from the DC sweep's whole solution at
+that load (every node voltage of the sweep point as a start). With that the
+fault's model bench gives its figures at all three corners: the model's
+undershoot is 261.5, 229.9 and 336.6 mV at tt, slow_cold and fast_hot against
+253.2, 245.4 and 271.9 mV of the transistors.
+
+11.5 Errors written to the error stream
+---------------------------------------
+
+ngspice writes its "Error:" lines to the error stream and can still exit
+with 0. The model bench's block runs read both streams from the start; the
+trim bench read only the output stream, and now reads both.
+
+11.6 Miller capacitance and the light-load transients
+-----------------------------------------------------
+
+While the planted fault was chosen, one Miller unit instead of eight
+(1.25 pF) gave an undershoot of 79.0 mV and a release peak of 1.310 V on the
+schematic at tt, against 148.5 mV and 1.47 V with 10 pF (``signoff sim
+signoff/pudl.toml loadstep --corner tt --schematic`` on a copy). The smaller
+capacitor lets the amplifier's tail move n1 eight times faster. It also
+raises the amplifier's unity-gain frequency eight times, above the inner
+crossover at 0.1 mA, so the light-load margin was not run and the change
+was not kept; it is a lead for the light-load transient rows, which stay
+pending.

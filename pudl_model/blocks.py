@@ -8,6 +8,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from pudl_model import measure
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # loads of the loop runs, A
@@ -145,13 +147,13 @@ X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
 * the stop lies just past 19.9 mA so that rounding keeps the last point
 dc Iload 0 19.91m 0.1m
 wrdata regulator_dc.txt v(vout) i(vsup) v(x1.n1)
+set filetype=ascii
+write regulator_dc.raw
 .endc
 """, levels=True)
 
 
 LOOP_ONE = """
-alterparam iload={load:g}
-reset
 alter @vz[acmag]=1
 alter @iz[acmag]=0
 ac dec 40 1k 1g
@@ -167,26 +169,52 @@ let t = (tv*ti - 1)/(tv + ti + 2)
 let tmag = mag(t)
 let tdeg = 180/pi*cph(t)
 wrdata loop_{index}.txt tmag tdeg
-destroy all
 """
 
 
-def regulator_loop(header, netlist) -> str:
-    runs = "".join(LOOP_ONE.format(load=load, index=index) for index, load in enumerate(LOOP_LOADS))
-    return _deck("whole regulator, loop broken at the buffer input (Tian)", header, netlist, REGULATOR + """
-.param iload=0.1m
+def regulator_loop(header, netlist, index: int, load: float, starts: tuple[str, ...] = ()) -> str:
+    """One loop load a deck; starts are extra .nodeset lines."""
+    extra = "".join(f"{line}\n" for line in starts)
+    return _deck(f"whole regulator, loop broken at the buffer input (Tian), {load * 1e3:g} mA",
+                 header, netlist, REGULATOR + f"""
+.param iload={load:g}
 * The sink folds back as vout falls to 0 V, so no operating point can settle
 * with vout far below ground.
-Bload  vout  0  i = {iload-0.1m} * tanh(v(vout) / 0.1)
+Bload  vout  0  i = {{iload-0.1m}} * tanh(v(vout) / 0.1)
 
 * series voltage probe and shunt current probe, both zero at DC
 Vz     bin   n1  dc 0 ac 0
 Iz     0     n1  dc 0 ac 0
 X1 vdd 0 vout vref trim0 trim1 trim2 trim3 n1 bin pudl_open
 .nodeset v(vout)=1.2 v(x1.xcore.dd)=0
-
+{extra}
 .control
-""" + runs + ".endc\n", levels=True)
+""" + LOOP_ONE.format(index=index) + ".endc\n", levels=True)
+
+
+# nodes that a source or the sink drives, left out of a start from the sweep
+DRIVEN = re.compile(r"^(vsup|vrefs|t[0-3]s)$")
+
+
+def sweep_starts(raw: str, index: int) -> tuple[str, ...]:
+    """.nodeset lines for the loop deck from one point of the DC sweep's raw file.
+
+    The sweep instantiates pudl, whose n1 is both n1 and bin of the loop deck's
+    pudl_open.
+    """
+    starts = []
+    for node, value in measure.raw_point(raw, index).items():
+        if DRIVEN.match(node):
+            continue
+        if node == "x1.n1":
+            starts += [f".nodeset v(n1)={value:.6g}", f".nodeset v(bin)={value:.6g}"]
+        elif node.startswith("x1.xopen."):
+            starts.append(f".nodeset v(x1.{node[len('x1.xopen.'):]})={value:.6g}")
+        elif not node.startswith("x1."):
+            starts.append(f".nodeset v({node})={value:.6g}")
+    if not any(line.startswith(".nodeset v(n1)=") for line in starts):
+        raise BlockError("block run regulator_dc: its raw file holds no n1")
+    return tuple(starts)
 
 
 def regulator_startup(header, netlist) -> str:

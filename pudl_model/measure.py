@@ -4,6 +4,7 @@
 
 import bisect
 import math
+import re
 
 # load step of the loadstep bench's first edge
 STEP_BEFORE_S = 19.9e-6
@@ -173,6 +174,38 @@ def loop_figures(frequency: list[float], magnitude: list[float], phase_deg: list
         raise MeasureError(f"{name}: no unity-gain crossing")
     margin = 180 + phase
     return crossover, margin
+
+
+def raw_point(raw: str, index: int) -> dict[str, float]:
+    """Node voltages at one point of a real ASCII raw file, such as a DC sweep."""
+    head, found, values = raw.partition("\nValues:\n")
+    count = re.search(r"(?m)^No\. Variables:\s*(\d+)\s*$", head)
+    points = re.search(r"(?m)^No\. Points:\s*(\d+)\s*$", head)
+    if not found or not count or not points:
+        raise MeasureError("the raw file has no variables, points or values")
+    count, points = int(count.group(1)), int(points.group(1))
+    names = [line.split()[1] for line in head.partition("\nVariables:\n")[2].strip().splitlines()]
+    numbers = values.split()
+    if len(names) != count or len(numbers) != points * (count + 1):
+        raise MeasureError("the raw file's variables and values do not agree")
+    if not 0 <= index < points:
+        raise MeasureError(f"the raw file has {points} points, no point {index}")
+    start = index * (count + 1)
+    if numbers[start] != str(index):
+        raise MeasureError(f"point {index} of the raw file is numbered {numbers[start]}")
+
+    voltages = {}
+    for name, text in zip(names, numbers[start + 1:start + 1 + count]):
+        node = re.fullmatch(r"v\((.+)\)", name)
+        if not node or "#" in name:
+            continue
+        value = float(text)
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite at point {index}")
+        voltages[node.group(1)] = value
+    if not voltages:
+        raise MeasureError("the raw file holds no node voltage")
+    return voltages
 
 
 # =============================================================================
