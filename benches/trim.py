@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from pudl_model.measure import raw_point  # noqa: E402
 from pudl_trim.trim import pick  # noqa: E402
 
 NOMINAL_V = 1.2
@@ -131,31 +132,10 @@ UNSET = re.compile(rf"^(vsup|vrefs|t[0-3]s|trim[0-3]|{re.escape(DIVIDER_PATH)}\.
 
 def operating_point(raw: str) -> dict[str, float]:
     """Node voltages of a one-point ASCII raw file."""
-    head, found, values = raw.partition("\nValues:\n")
-    if not found:
-        raise ValueError("the raw file has no values")
-    match = re.search(r"(?m)^No\. Variables:\s*(\d+)\s*$", head)
-    points = re.search(r"(?m)^No\. Points:\s*(\d+)\s*$", head)
-    if not match or not points or int(points.group(1)) != 1:
+    points = re.search(r"(?m)^No\. Points:\s*(\d+)\s*$", raw.partition("\nValues:\n")[0])
+    if not points or int(points.group(1)) != 1:
         raise ValueError("the raw file is not one operating point")
-    count = int(match.group(1))
-    names = [line.split()[1] for line in head.partition("\nVariables:\n")[2].strip().splitlines()]
-    numbers = values.split()
-    if len(names) != count or len(numbers) != count + 1 or numbers[0] != "0":
-        raise ValueError("the raw file's variables and values do not agree")
-
-    voltages = {}
-    for name, text in zip(names, numbers[1:]):
-        node = re.fullmatch(r"v\((.+)\)", name)
-        if not node or "#" in name:
-            continue
-        value = float(text)
-        if not math.isfinite(value):
-            raise ValueError(f"{name} is not finite")
-        voltages[node.group(1)] = value
-    if not voltages:
-        raise ValueError("the raw file holds no node voltage")
-    return voltages
+    return raw_point(raw, 0)
 
 
 def solution_nodesets(voltages: dict[str, float]) -> list[str]:

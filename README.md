@@ -7,7 +7,7 @@ a 4-bit trim sets the output in 4 mV steps. A PMOS super source follower sits
 between the folded-cascode error amplifier and the pass array. Its bias is a
 7 uA floor plus 1.5 % of the load, mirrored from 1:100 sense fingers inside the
 pass array, so the gate pole stays above the loop crossover at every load
-while the quiescent current stays near 28 uA (27.81 uA at tt in run E1, with
+while the quiescent current stays near 28 uA (27.81 uA at tt in run E4, with
 the core extracted). The error amplifier's tail and folding sinks scale with
 the same sense current.
 
@@ -17,6 +17,11 @@ out by circuits/pudl_pass.py from the row plan that the layout draws. The core
 (amplifier, buffer, pass array, Miller and slew-aid capacitors) is drawn in
 Magic by layout/pudl_core.tcl and signed off on its extracted netlist; the
 bias generator and the divider stay schematic, as the plan leaves them undrawn.
+
+A real-number SystemVerilog model, model/pudl.sv, runs in Verilator. Its
+parameters come from block simulations that the model bench runs at each
+sign-off corner, and it agrees with the extracted core within 9.3 % on the
+1 to 20 mA undershoot. The datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
@@ -65,17 +70,18 @@ The pins of pudl are listed below.
 
 ## 2. Results
 
-Two runs give the table. Run E1 is the `.ci/run` of 2026-12-25 on a fresh
-clone of commit e869ced: SIGNOFF OPEN for signoff/pudl.toml, SIGNOFF PASS for
-signoff/pudl_core.toml, 1046 s wall time on 8 cores. The later commits change
-only documents, signoff/pending, the name of one test input and the source
-text of the trim bench, which writes the same decks. Run E1's benches
+Two runs give the table. Run E4 is the `.ci/run` of 2026-12-25 on a fresh
+clone of commit 706993b with an empty HOME: SIGNOFF OPEN for
+signoff/pudl.toml, SIGNOFF PASS for signoff/pudl_core.toml, 1398 s wall time
+on 8 cores. The later commits change only documents and the datasheet's
+curves. Run E4's benches
 simulate the core's extracted netlist (Magic, capacitance only) with the bias
 generator and the divider from their schematics; signoff prints those rows as
 "met on the schematic" because two of the cells are schematic, while each
 run's cells.spice holds "pudl_core, extracted by Magic". Run S4 is `signoff sim
-signoff/pudl.toml BENCHES --schematic --corner tt,slow_cold,fast_hot` on the
-same commit, every block from its schematic, outside CI. The worst figure is
+signoff/pudl.toml BENCHES --schematic --corner tt,slow_cold,fast_hot` on
+commit e869ced, every block from its schematic, outside CI; the circuits are
+unchanged since. The worst figure is
 over the three corners: tt (2.5 V, 27 C), slow_cold (ss, 2.25 V, -40 C) and
 fast_hot (ff, 2.75 V, 125 C). The trim rows cover 8 mismatch seeds at each
 corner, at -40, 27 and 125 C and at 2.25 and 2.75 V; their tt column gives the
@@ -112,6 +118,9 @@ range over the 48 tt points.
 | divider_open_pin (mV) | at most 0.5, own | 1.8e-09 | 2e-09 (slow_cold) | 1.8e-09 | 2e-09 (slow_cold) |
 | divider_open_supply (uA) | at most 5, own | 1.11 | 1.114 (slow_cold) | 1.11 | 1.114 (slow_cold) |
 | divider_flatness (dB) | at most 1, own | 0.2125 | 0.6146 (slow_cold) | 0.2125 | 0.6146 (slow_cold) |
+| model_agreement (%) | at most 25 | not run | not run | 6.307 | 9.297 (slow_cold) |
+| model_undershoot (mV) | at most 250, own | not run | not run | 143.2 (model) | 183.3 (model, fast_hot) |
+| model_testbench (failed checks) | at most 0, own | not run | not run | 0 | 0 |
 
 (a) On the schematic the regulation bench's 0.1 mA point and the stability
 bench's 0.1 mA operating point at slow_cold came from ngspice's transient
@@ -120,15 +129,25 @@ column gives the worst of the DC solutions beside them. The extracted core
 converges at every point (PUDL design notes, Section 10.5; listed in
 signoff/pending).
 
-The verdict of run E1 for signoff/pudl.toml is SIGNOFF OPEN: every row that
-fails stands in signoff/pending (release_peak, wakeup_dip, line_step_peak,
-recovery_peak and the model rows), which also lists the parts not built yet
-(the model, its planted fault and the datasheet) and one miss of the kit's
-rule deck. psrr_100k is a stretch row and gates nothing. The start-up and
-function benches run with the reference ramping with the supply and with it
-settled before the supply, and report the worse of the two.
+The verdict of run E4 for signoff/pudl.toml is SIGNOFF OPEN: every row that
+fails stands in signoff/pending (release_peak, wakeup_dip, line_step_peak and
+recovery_peak, the light-load transients), which also lists one miss of the
+kit's rule deck and the schematic's fallback points of note (a). psrr_100k
+is a stretch row and gates nothing. The start-up and function benches run
+with the reference ramping with the supply and with it settled before the
+supply, and report the worse of the two.
 
-The drawn core, signed off alone by signoff/pudl_core.toml in run E1: zero
+The model rows compare the real-number model (model/pudl.sv) with the
+extracted core on the 1 to 20 mA step. The model bench runs the block
+simulations that give the model's parameters at each corner, builds the
+model with Verilator and runs its self-checking testbench there. The model's
+undershoot is 143.2, 122.8 and 183.3 mV at tt, slow_cold and fast_hot
+against 152.9, 135.4 and 183.6 mV of the transistors (run E4). The datasheet,
+doc/datasheet.rst, gives the model's equations, parameters and a bursty
+millisecond run on it, with every row, the typical curves and the
+application figures.
+
+The drawn core, signed off alone by signoff/pudl_core.toml in run E4: zero
 DRC errors, an LVS match against circuits/pudl_core.spice, and
 buffer_stability on the extracted core at 17.08 % (tt), 17.14 % (slow_cold)
 and 16.53 % (fast_hot) against at most 20 %; area 52,311 um2. The extraction
@@ -138,19 +157,24 @@ PUDL design notes, Section 10.1).
 The own layout rule bench (benches/layout_rules.py, KLayout's Python module)
 reads the GDS: the farthest N+ active outside an n-well lies 13.65 um from a
 substrate tie (LU.b, at most 20 um), and the smallest wide-metal spacing
-margin is 0.16 um (M2.e), both in run E1.
+margin is 0.16 um (M2.e), both in run E4.
 
-Two planted faults are built, each a deliberate test bug applied to a copy:
-tests/faults/sense_ratio.patch shrinks the sense fingers to a tenth in the
-schematic and in the drawing, and is caught by psrr_10k through the extracted
-netlist; tests/faults/substrate_tie.patch leaves out the substrate tie strip
-of the buffer's NMOS row, and is caught by lub_tie_distance (84.45 um when
-drawn so). Run E1 caught both.
+Three planted faults are built, each a deliberate test bug applied to a
+copy: tests/faults/sense_ratio.patch shrinks the sense fingers to a tenth in
+the schematic and in the drawing, and is caught by psrr_10k through the
+extracted netlist; tests/faults/substrate_tie.patch leaves out the substrate
+tie strip of the buffer's NMOS row, and is caught by lub_tie_distance
+(84.45 um when drawn so); tests/faults/adapt_diode.patch draws the
+amplifier's adapt diode with 50 fingers instead of 5, in the schematic and
+in the drawing, so every load share of the amplifier falls to a tenth, and
+is caught by model_undershoot (the model's undershoot 261.5 mV at tt and
+336.6 mV at fast_hot, the transistors' 253.2 and 271.9 mV). Run E4 caught
+all three.
 
 ### Trim residues per corner and seed
 
 The table below is generated by scripts/residues.py (`make residues`) from
-run E1's spec/values.csv; it lists the worst trimmed and untrimmed error of
+run E4's spec/values.csv; it lists the worst trimmed and untrimmed error of
 each corner and mismatch seed over the six temperature and supply points,
 and counts the misses of the 18 mV limit. It was pasted here unchanged. The
 untrimmed spread on the extracted core is about a third of the schematic's
@@ -209,8 +233,9 @@ kind (`signoff help`). It judges the benches against the locked rows in
 signoff/pudl.limits.toml and signoff/pudl_core.limits.toml, byte copies of the
 locked limits that are never edited here. Only a last line of SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that fails is on the pending
-list. ngspice 45, Magic 8.3, Netgen, KLayout's Python module ($PYTHON_EXE) and
-the IHP SG13G2 kit under $PDK_ROOT are used as installed.
+list. ngspice 45, Magic 8.3, Netgen, Verilator 5.046, KLayout's Python
+module ($PYTHON_EXE) and the IHP SG13G2 kit under $PDK_ROOT are used as
+installed; pytest and matplotlib come from PyPI.
 
 ## 5. Commands
 
@@ -224,6 +249,10 @@ The commands are below.
 | `make picture` | draws doc/pudl_core_layout.png from the GDS |
 | `make residues` | the per-seed trim residue table from the last sign-off run |
 | `make crossings` | the corner crossings, once, outside CI (doc/crossings.rst) |
+| `make model-test` | builds the model's self-checking testbench with Verilator and runs it on the last sign-off run's tt parameters (or `PARAMS=FILE`) |
+| `make model-burst` | a millisecond of bursty load on the model (`SEED=1`, `PARAMS=FILE`), outside CI |
+| `make application` | loop margins with 250 pF, 500 pF and 1 nF at the three corners, outside CI |
+| `make datasheet RUN_DIR=... RUN=...` | the datasheet's tables (build/datasheet_tables.rst) and its curves (doc/plots/) from a sign-off run |
 
 `make sim BENCH=stability CORNER=slow_cold` runs one bench at one corner. CI
 runs `.ci/run`, which installs what the checks use and calls `make check`.
@@ -239,7 +268,8 @@ load at the corner's temperature and supply, at code 0 and at the picked code.
 
 ## 7. Documents
 
-doc/design_review.rst holds the review findings and the runs that cover them,
+doc/datasheet.rst is the datasheet. doc/design_review.rst holds the review
+findings and the runs that cover them,
 doc/plan_changes.rst the changes to the block plan, doc/design_notes.rst the
 failures met during design with their causes and fixes, and doc/crossings.rst
 the corner crossings. The technique follows the published capacitor-less
