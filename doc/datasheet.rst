@@ -171,6 +171,11 @@ signoff/pudl.limits.toml.
        row pending), SIGNOFF PASS for signoff/pudl_core.toml, all three
        planted faults caught. Its decks wrote the curves of Section 3.
      - extracted core
+   * - E5
+     - ``.ci/run`` on a fresh clone of commit a77b36b with an empty HOME,
+       1577 s. Same verdicts as run E4, and spec/values.csv of both
+       configurations identical to run E4's.
+     - extracted core
    * - S4
      - ``signoff sim signoff/pudl.toml BENCHES --schematic --corner
        tt,slow_cold,fast_hot`` on commit e869ced, outside CI. The circuits
@@ -519,7 +524,9 @@ the extracted core at each corner, as Section 6 describes.
 ----------------------------
 
 The schematic figures of run S4 are listed below, as given in the project's
-results table for that run. No limit differs from Section 2.2.
+results table for that run. No limit differs from Section 2.2. The model
+rows, which compare the model with the extracted core, and the layout rows
+were not run on the schematic.
 
 .. list-table:: Configuration pudl, run S4, schematic
    :header-rows: 1

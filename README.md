@@ -73,19 +73,20 @@ The pins of pudl are listed below.
 Two runs give the table. Run E4 is the `.ci/run` of 2026-12-25 on a fresh
 clone of commit 706993b with an empty HOME: SIGNOFF OPEN for
 signoff/pudl.toml, SIGNOFF PASS for signoff/pudl_core.toml, 1398 s wall time
-on 8 cores. The later commits change only documents and the datasheet's
-curves. Run E4's benches
-simulate the core's extracted netlist (Magic, capacitance only) with the bias
-generator and the divider from their schematics; signoff prints those rows as
-"met on the schematic" because two of the cells are schematic, while each
-run's cells.spice holds "pudl_core, extracted by Magic". Run S4 is `signoff sim
+on 8 cores. Run E5, the same on commit a77b36b (the datasheet and a trim
+bench that reads its operating point with the model bench's reader), printed
+a spec/values.csv identical to run E4's for both configurations, in 1577 s;
+the later commits change only documents. Run E4's benches simulate the
+core's extracted netlist (Magic, capacitance only) with the bias generator
+and the divider from their schematics; signoff prints those rows as "met on
+the schematic" because two of the cells are schematic, while each run's
+cells.spice holds "pudl_core, extracted by Magic". Run S4 is `signoff sim
 signoff/pudl.toml BENCHES --schematic --corner tt,slow_cold,fast_hot` on
 commit e869ced, every block from its schematic, outside CI; the circuits are
-unchanged since. The worst figure is
-over the three corners: tt (2.5 V, 27 C), slow_cold (ss, 2.25 V, -40 C) and
-fast_hot (ff, 2.75 V, 125 C). The trim rows cover 8 mismatch seeds at each
-corner, at -40, 27 and 125 C and at 2.25 and 2.75 V; their tt column gives the
-range over the 48 tt points.
+unchanged since. The worst figure is over the three corners: tt (2.5 V,
+27 C), slow_cold (ss, 2.25 V, -40 C) and fast_hot (ff, 2.75 V, 125 C). The
+trim rows cover 8 mismatch seeds at each corner, at -40, 27 and 125 C and at
+2.25 and 2.75 V; their tt column gives the range over the 48 tt points.
 
 | row | limit | schematic tt | schematic worst | extracted tt | extracted worst |
 |---|---|---|---|---|---|
