@@ -257,14 +257,14 @@ def measure_parameters(runs: Runs, kinds: dict[str, str], vdd: float) -> tuple[d
                f"regulator_startup: vout slope from 0.3 to 0.9 V, 10 us supply ramp, 12 kOhm ({whole})")
 
     # divider
-    alone = kind_note(kinds, ("pudl_divider",))
+    divider_kind = kind_note(kinds, ("pudl_divider", "pudl_bias"))
     log = runs.run("divider", blocks.divider(header, netlist, vdd))
     string = divider_figures(log)
-    record({"code_step_v": string["code_step_v"]}, f"divider: mean step over the 16 codes, vout held ({alone})")
-    record({"rdiv_ohm": string["rdiv_ohm"]}, f"divider: vout over the string current at code 0 ({alone})")
+    record({"code_step_v": string["code_step_v"]}, f"divider: mean step over the 16 codes, vout held ({divider_kind})")
+    record({"rdiv_ohm": string["rdiv_ohm"]}, f"divider: vout over the string current at code 0 ({divider_kind})")
 
     # buffer and pass array
-    drive = kind_note(kinds, ("pudl_buffer", "pudl_pass"))
+    drive = kind_note(kinds, ("pudl_buffer", "pudl_pass", "pudl_bias"))
     runs.run("buffer_pull", blocks.buffer_pull(header, netlist, vdd), ("buffer_pull.txt",))
     with reading("block run buffer_pull"):
         gate, (pull, ipass) = runs.table("buffer_pull.txt", 2)
@@ -281,7 +281,7 @@ def measure_parameters(runs: Runs, kinds: dict[str, str], vdd: float) -> tuple[d
            f"pass_gate_ac: gate capacitance at 10 mA and {blocks.CGATE_HZ / 1e6:g} MHz, bin high ({drive})")
 
     # amplifier
-    amplifier = kind_note(kinds, ("pudl_ea", "pudl_buffer", "pudl_pass"))
+    amplifier = kind_note(kinds, ("pudl_ea", "pudl_buffer", "pudl_pass", "pudl_bias"))
     log = runs.run("amplifier_drive", blocks.amplifier_drive(header, netlist, buffer["gate_v"], dc["n1_v"]))
     with reading("block run amplifier_drive"):
         tail = amplifier_figures(log)
@@ -295,8 +295,8 @@ def measure_parameters(runs: Runs, kinds: dict[str, str], vdd: float) -> tuple[d
     n1_mid = measure.interpolate(list(LOOP_LOADS), dc["n1_v"], CGATE_LOAD_A)
     log = runs.run("amplifier_ac", blocks.amplifier_ac(header, netlist, n1_mid))
     record(blocks.figures("amplifier_ac", log, ["cm_f"]),
-           f"amplifier_ac: amplifier alone, AC from vout into the held n1 at "
-           f"{blocks.CM_HZ / 1e3:g} kHz ({kind_note(kinds, ('pudl_ea',))})")
+           f"amplifier_ac: amplifier with the bias generator, AC from vout into the held n1 at "
+           f"{blocks.CM_HZ / 1e3:g} kHz ({kind_note(kinds, ('pudl_ea', 'pudl_bias'))})")
 
     # The loop's zero is read from the amplifier as beta*gm1/Cm, the rate at
     # which it moves n1 per volt of output error. The loop phase hides it

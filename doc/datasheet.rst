@@ -1190,24 +1190,24 @@ parameters are listed below.
      - whole regulator, start-up (extracted core)
    * - code_step_v, rdiv_ohm
      - mean output step over the 16 codes, string resistance
-     - divider alone (schematic)
+     - divider with the bias generator (schematic)
    * - buffer_floor_a, buffer_share
      - pull-up into the held pass gate with bin high, straight line over 0.1
        to 20 mA
-     - buffer with the pass array (schematic)
+     - buffer with the pass array and the bias generator (schematic)
    * - cgate_f
      - pass gate capacitance at 10 mA and 1 MHz
-     - pass array with the buffer (schematic)
+     - pass array with the buffer and the bias generator (schematic)
    * - tail_floor_a, tail_share
      - current pulled from the held n1 with fb 100 mV below vref, straight
        line over the loop loads
-     - amplifier with buffer and pass array (schematic)
+     - amplifier with buffer, pass array and the bias generator (schematic)
    * - fz0_hz .. fz3_hz
      - beta gm1 / (2 pi Cm), gm1 into the held n1 at 1 kHz, beta = vref / v0
      - same amplifier run and cm_f
    * - cm_f
      - capacitance from vout into the held n1 at 100 kHz
-     - amplifier alone (schematic)
+     - amplifier with the bias generator (schematic)
    * - von_v, tbias_s
      - supply where the bias current passes 10 % of final on a 1 ms ramp;
        time from there until it stays within 10 %, 10 us ramp

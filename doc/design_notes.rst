@@ -532,3 +532,38 @@ raises the amplifier's unity-gain frequency eight times, above the inner
 crossover at 0.1 mA, so the light-load margin was not run and the change
 was not kept; it is a lead for the light-load transient rows, which stay
 pending.
+
+11.7 Supply rejection at 20 mA and slow_cold
+--------------------------------------------
+
+When the supply rejection bench gained the 0.1, 1 and 20 mA loads for the
+datasheet's curves, the 20 mA operating point at slow_cold was not found
+with the bench's ideal current sink, which voided the whole run and with it
+the psrr_10k row. The other loads now go through a sink that folds back as
+vout falls to 0 V, as in the stability bench, and carries nothing during the
+10 mA part, which runs first as before. The 10 mA figures are unchanged at
+all three corners (run E4 against run E2).
+
+11.8 Model state not seen at its ports
+--------------------------------------
+
+With the model's outputs driven by continuous assignments, a state set by
+the task start_settled reached vout only at the next clock, so the first row
+of the load-step record read 0 V. The outputs are now written together with
+the state, in the clocked block and in the task.
+
+11.9 Block runs fed by ideal bias sinks
+---------------------------------------
+
+The model bench's runs of the divider, the buffer with the pass array and
+the amplifier first took their bias from ideal 1 uA sinks in place of the
+bias generator, so the buffer's and the tail's floors did not follow the
+generator's current at the corner. Those runs now instantiate pudl_bias with
+the wire loads of pudl_open, and an output that feeds no block of the run
+drives a copy of its next stage's input diode. The agreement moved from
+6.31, 9.30 and 0.14 % to 6.36, 3.50 and 6.97 % at tt, slow_cold and
+fast_hot (``signoff sim signoff/pudl.toml model`` at the three corners).
+Under the adapt-diode fault the model's undershoot is then 261.2, 256.2 and
+290.6 mV against 253.2, 245.4 and 271.9 mV of the transistors, past the
+250 mV of model_undershoot at every corner (the same command on a patched
+copy).

@@ -251,20 +251,47 @@ def _pin_levels(code: int, vdd: float) -> list[float]:
     return [vdd * ((bits >> index) & 1) for index in range(4)]
 
 
+# next-stage input diodes of the bias lines, as drawn in each block:
+# amplifier XMPB, buffer XMPB and divider XMPD
+BIAS_LOADS = {
+    "ib_ea":  "sg13_hv_pmos w=4u  l=4u ng=2 ad=1.6p as=1.6p pd=9.6u  ps=9.6u",
+    "ib_buf": "sg13_hv_pmos w=4u  l=1u ng=1 ad=1.6p as=1.6p pd=9.6u  ps=9.6u",
+    "ib_div": "sg13_hv_pmos w=10u l=4u ng=1 ad=4p   as=4p   pd=21.6u ps=21.6u",
+}
+
+
+def bias_feed(**nets: str) -> str:
+    """The bias generator at the corner feeding the named block inputs.
+
+    An output that feeds no block of the run drives a copy of its own next
+    stage's input diode, so the generator runs at its working point.
+    """
+    unknown = set(nets) - set(BIAS_LOADS)
+    if unknown:
+        raise BlockError(f"the bias generator has no output {sorted(unknown)[0]}")
+    lines = ["* the bias generator and its wire loads, as in pudl_open"]
+    wired = {output: nets.get(output, output) for output in BIAS_LOADS}
+    lines.append(f"Xbias  vdd 0 {wired['ib_ea']} {wired['ib_buf']} {wired['ib_div']} pudl_bias")
+    for output, net in wired.items():
+        lines.append(f"XW{output[3:]:<4} {net} 0 cparasitic c=30f")
+        if output not in nets:
+            lines.append(f"XL{output[3:]:<4} {net} {net} vdd vdd {BIAS_LOADS[output]}")
+    return "\n".join(lines) + "\n"
+
+
 def divider(header, netlist, vdd: float) -> str:
     codes = ""
     for code in range(-8, 8):
         levels = _pin_levels(code, vdd)
         codes += "".join(f"alter Vt{index} dc = {level:g}\n" for index, level in enumerate(levels))
         codes += f"op\nlet level = 0.6*v(vout)/v(fb)\necho \"level_{code + 8} = $&level\"\n"
-    return _deck("divider alone, 16 codes and string resistance", header, netlist, """
+    return _deck("divider with the bias generator, 16 codes and string resistance", header, netlist, """
 Vsup   vsup  0  {vdd}
 Rsup   vsup  vdd 1
 * vout held at the set point; fb carries only the input pair's gates, which
 * draw no DC current, so it is left without a load
 Vout   vout  0  1.2
-* the bias generator's 1 uA sink
-Iib    ib    0  1u
+""" + bias_feed(ib_div="ib") + """
 
 Vt0    t0s   0  0
 Vt1    t1s   0  0
@@ -291,8 +318,7 @@ BUFFER = """
 Vsup   vsup  0  {vdd}
 Rsup   vsup  vdd 1
 Vout   vout  0  1.2
-* the bias generator's 1 uA sink
-Iib    ib    0  1u
+""" + bias_feed(ib_buf="ib") + """
 * adapt into a copy of the amplifier's adapt diode (XMPA)
 XMA    adapt adapt vdd vdd sg13_hv_pmos w=40u l=1u ng=5 ad=16p as=16p pd=88u ps=88u
 * bin at the supply holds the follower and its shunt off
@@ -365,9 +391,7 @@ Vout   vout  0  1.2
 Vref   vref  0  0.6
 Vfb    fb    0  dc 0.5 ac 1
 Vn1    n1    0  1
-* the bias generator's 1 uA sinks
-Iea    ibea  0  1u
-Ibuf   ibbuf 0  1u
+""" + bias_feed(ib_ea="ibea", ib_buf="ibbuf") + """
 * the load share comes from the buffer's sense mirror, with the pass gate held
 * at each load's level and bin at the supply
 Vbin   bin   0  {vdd}
@@ -385,15 +409,15 @@ CM_HZ = 100e3
 
 
 def amplifier_ac(header, netlist, n1_v: float) -> str:
-    return _deck("amplifier alone, AC from vout into the held n1", header, netlist, f"""
+    return _deck("amplifier with the bias generator, AC from vout into the held n1", header, netlist, f"""
 Vsup   vsup  0  {{vdd}}
 Rsup   vsup  vdd 1
 Vout   vout  0  dc 1.2 ac 1
 Vref   vref  0  0.6
 Vfb    fb    0  0.6
 Vn1    n1    0  dc {n1_v:.6g} ac 0
-* the bias generator's 1 uA sink; adapt carries no load share here
-Iea    ib    0  1u
+""" + bias_feed(ib_ea="ib") + f"""
+* adapt carries no load share here
 XEA    vdd 0 vref fb n1 vout ib adapt dd pudl_ea
 .nodeset v(dd)=0
 

@@ -249,22 +249,22 @@ def test_bench_without_signoff_environment_fails():
 # =============================================================================
 
 def test_raw_point_gives_the_node_voltages_of_one_point():
-    voltages = measure.raw_point((CASES / "model_sweep.raw").read_text(), 1)
+    voltages = measure.raw_point((CASES / "model_sweep_point.txt").read_text(), 1)
     assert voltages == {"vout": 1.199, "x1.n1": 0.93, "x1.xopen.xcore.gate": 2.05}
 
 
 def test_raw_point_out_of_range_fails():
     with pytest.raises(MeasureError, match="no point 2"):
-        measure.raw_point((CASES / "model_sweep.raw").read_text(), 2)
+        measure.raw_point((CASES / "model_sweep_point.txt").read_text(), 2)
 
 
 def test_truncated_raw_fails():
-    text = (CASES / "model_sweep.raw").read_text().rsplit("\n", 3)[0]
+    text = (CASES / "model_sweep_point.txt").read_text().rsplit("\n", 3)[0]
     with pytest.raises(MeasureError, match="do not agree"):
         measure.raw_point(text, 0)
 
 
 def test_sweep_starts_name_the_loop_deck_nodes():
-    starts = blocks.sweep_starts((CASES / "model_sweep.raw").read_text(), 0)
+    starts = blocks.sweep_starts((CASES / "model_sweep_point.txt").read_text(), 0)
     assert starts == (".nodeset v(vout)=1.2", ".nodeset v(n1)=0.96", ".nodeset v(bin)=0.96",
                       ".nodeset v(x1.xcore.gate)=2.1")
