@@ -7,7 +7,7 @@ a 4-bit trim sets the output in 4 mV steps. A PMOS super source follower sits
 between the folded-cascode error amplifier and the pass array. Its bias is a
 7 uA floor plus 1.5 % of the load, mirrored from 1:100 sense fingers inside the
 pass array, so the gate pole stays above the loop crossover at every load
-while the quiescent current stays near 28 uA (27.81 uA at tt in run E4, with
+while the quiescent current stays near 28 uA (27.81 uA at tt in run E7, with
 the core extracted). The error amplifier's tail and folding sinks scale with
 the same sense current.
 
@@ -20,7 +20,7 @@ bias generator and the divider stay schematic, as the plan leaves them undrawn.
 
 A real-number SystemVerilog model, model/pudl.sv, runs in Verilator. Its
 parameters come from block simulations that the model bench runs at each
-sign-off corner, and it agrees with the extracted core within 9.3 % on the
+sign-off corner, and it agrees with the extracted core within 7.0 % on the
 1 to 20 mA undershoot. The datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
@@ -70,15 +70,13 @@ The pins of pudl are listed below.
 
 ## 2. Results
 
-Two runs give the table. Run E4 is the `.ci/run` of 2026-12-25 on a fresh
-clone of commit 706993b with an empty HOME: SIGNOFF OPEN for
-signoff/pudl.toml, SIGNOFF PASS for signoff/pudl_core.toml, 1398 s wall time
-on 8 cores. Run E5, the same on commit a77b36b (the datasheet and a trim
-bench that reads its operating point with the model bench's reader), printed
-a spec/values.csv identical to run E4's for both configurations, in 1577 s;
-the later commits change only documents. Run E4's benches simulate the
-core's extracted netlist (Magic, capacitance only) with the bias generator
-and the divider from their schematics; signoff prints those rows as "met on
+Two runs give the table. Run E7 is the `.ci/run` of 2026-12-25 on a fresh
+clone of commit b3ad1b5 with an empty HOME: SIGNOFF OPEN for
+signoff/pudl.toml, SIGNOFF PASS for signoff/pudl_core.toml, all three
+planted faults caught, 1508 s wall time on 8 cores. The later commits change
+only documents. Run E7's benches simulate the core's extracted netlist
+(Magic, capacitance only) with the bias generator and the divider from their
+schematics; signoff prints those rows as "met on
 the schematic" because two of the cells are schematic, while each run's
 cells.spice holds "pudl_core, extracted by Magic". Run S4 is `signoff sim
 signoff/pudl.toml BENCHES --schematic --corner tt,slow_cold,fast_hot` on
@@ -119,8 +117,8 @@ trim rows cover 8 mismatch seeds at each corner, at -40, 27 and 125 C and at
 | divider_open_pin (mV) | at most 0.5, own | 1.8e-09 | 2e-09 (slow_cold) | 1.8e-09 | 2e-09 (slow_cold) |
 | divider_open_supply (uA) | at most 5, own | 1.11 | 1.114 (slow_cold) | 1.11 | 1.114 (slow_cold) |
 | divider_flatness (dB) | at most 1, own | 0.2125 | 0.6146 (slow_cold) | 0.2125 | 0.6146 (slow_cold) |
-| model_agreement (%) | at most 25 | not run | not run | 6.307 | 9.297 (slow_cold) |
-| model_undershoot (mV) | at most 250, own | not run | not run | 143.2 (model) | 183.3 (model, fast_hot) |
+| model_agreement (%) | at most 25 | not run | not run | 6.36 | 6.969 (fast_hot) |
+| model_undershoot (mV) | at most 250, own | not run | not run | 143.2 (model) | 170.8 (model, fast_hot) |
 | model_testbench (failed checks) | at most 0, own | not run | not run | 0 | 0 |
 
 (a) On the schematic the regulation bench's 0.1 mA point and the stability
@@ -130,7 +128,7 @@ column gives the worst of the DC solutions beside them. The extracted core
 converges at every point (PUDL design notes, Section 10.5; listed in
 signoff/pending).
 
-The verdict of run E4 for signoff/pudl.toml is SIGNOFF OPEN: every row that
+The verdict of run E7 for signoff/pudl.toml is SIGNOFF OPEN: every row that
 fails stands in signoff/pending (release_peak, wakeup_dip, line_step_peak and
 recovery_peak, the light-load transients), which also lists one miss of the
 kit's rule deck and the schematic's fallback points of note (a). psrr_100k
@@ -142,13 +140,13 @@ The model rows compare the real-number model (model/pudl.sv) with the
 extracted core on the 1 to 20 mA step. The model bench runs the block
 simulations that give the model's parameters at each corner, builds the
 model with Verilator and runs its self-checking testbench there. The model's
-undershoot is 143.2, 122.8 and 183.3 mV at tt, slow_cold and fast_hot
-against 152.9, 135.4 and 183.6 mV of the transistors (run E4). The datasheet,
+undershoot is 143.2, 130.6 and 170.8 mV at tt, slow_cold and fast_hot
+against 152.9, 135.4 and 183.6 mV of the transistors (run E7). The datasheet,
 doc/datasheet.rst, gives the model's equations, parameters and a bursty
 millisecond run on it, with every row, the typical curves and the
 application figures.
 
-The drawn core, signed off alone by signoff/pudl_core.toml in run E4: zero
+The drawn core, signed off alone by signoff/pudl_core.toml in run E7: zero
 DRC errors, an LVS match against circuits/pudl_core.spice, and
 buffer_stability on the extracted core at 17.08 % (tt), 17.14 % (slow_cold)
 and 16.53 % (fast_hot) against at most 20 %; area 52,311 um2. The extraction
@@ -158,7 +156,7 @@ PUDL design notes, Section 10.1).
 The own layout rule bench (benches/layout_rules.py, KLayout's Python module)
 reads the GDS: the farthest N+ active outside an n-well lies 13.65 um from a
 substrate tie (LU.b, at most 20 um), and the smallest wide-metal spacing
-margin is 0.16 um (M2.e), both in run E4.
+margin is 0.16 um (M2.e), both in run E7.
 
 Three planted faults are built, each a deliberate test bug applied to a
 copy: tests/faults/sense_ratio.patch shrinks the sense fingers to a tenth in
@@ -168,14 +166,15 @@ tie strip of the buffer's NMOS row, and is caught by lub_tie_distance
 (84.45 um when drawn so); tests/faults/adapt_diode.patch draws the
 amplifier's adapt diode with 50 fingers instead of 5, in the schematic and
 in the drawing, so every load share of the amplifier falls to a tenth, and
-is caught by model_undershoot (the model's undershoot 261.5 mV at tt and
-336.6 mV at fast_hot, the transistors' 253.2 and 271.9 mV). Run E4 caught
+is caught by model_undershoot (the model's undershoot 261.2, 256.2 and
+290.6 mV at tt, slow_cold and fast_hot, the extracted core's 253.2, 245.4
+and 271.9 mV). Run E7 caught
 all three.
 
 ### Trim residues per corner and seed
 
 The table below is generated by scripts/residues.py (`make residues`) from
-run E4's spec/values.csv; it lists the worst trimmed and untrimmed error of
+run E7's spec/values.csv; it lists the worst trimmed and untrimmed error of
 each corner and mismatch seed over the six temperature and supply points,
 and counts the misses of the 18 mV limit. It was pasted here unchanged. The
 untrimmed spread on the extracted core is about a third of the schematic's
