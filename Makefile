@@ -15,11 +15,13 @@ export PDK_ROOT PYTHON_EXE
 # whole regulator from power-up at one corner
 all: function
 
-function:
+# Every target that simulates the drawn core draws it first. check draws it
+# once inside scripts/check.sh, so it takes no layout prerequisite.
+function: layout
 	signoff sim $(CONFIG) function --corner $(CORNER)
 
 # one bench at one corner, e.g. make sim BENCH=stability CORNER=slow_cold
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # drawn core, written to build/gds/pudl_core.gds
@@ -39,14 +41,14 @@ check:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 # shortest bench of each block at the corner crossings, once, outside CI
 CROSSINGS        := ss_hot,ff_cold_low,ss_passive_bcs,ff_passive_wcs
 CROSSING_BENCHES := bias_startup divider buffer_step headroom function
 
-crossings:
+crossings: layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 \
 		--out build/signoff/crossings
 
@@ -82,7 +84,7 @@ model-burst:
 
 RUN_DIR ?= build/signoff/pudl
 
-application:
+application: layout
 	signoff sim benches/application.toml cload --corner tt,slow_cold,fast_hot -j 2 \
 		--out build/signoff/application
 

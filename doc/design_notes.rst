@@ -408,13 +408,47 @@ corner (``signoff sim signoff/pudl.toml stability`` at the three corners).
 10.4 Kit rule deck and two wide lines
 -------------------------------------
 
-While the own layout rule script was tested, the kit's KLayout DRC deck
-(run_drc.py) passed two 0.4 um Metal2 lines 0.23 um apart over a 5 um run,
-against 0.24 um required by M2.e, and flagged the same space beside a 0.2 um
-line. The deck is the kit's and is not edited; the own script measures the
-wide-metal spacing with the wide line on either side of any neighbour, and
-its row wide_metal_spacing holds the drawn core (0.16 um of margin, on M2.e
-at x 3.7 um, y 261.9 um). The miss stands in signoff/pending.
+The kit's KLayout DRC deck fires M1.e to M5.e only when one of the two lines
+is narrow, so two wide lines pass below the wide-line spacing on every metal
+from Metal1 to Metal5. The deck checks each metal against its own wide part
+(the metal sized down and up by half the width limit) with a two-layer
+separation check.
+
+The cases come from tests/cases/kit_wide_pair.py. On each metal it draws
+five pairs of lines with a 5 um parallel run, 0.20 um apart on Metal1
+(M1.e asks 0.22 um beside a line wider than 0.3 um, M1.b 0.18 um) and
+0.23 um apart on Metal2 to Metal5 (Mn.e asks 0.24 um beside a line wider
+than 0.39 um, Mn.b 0.21 um). The deck was run on one thread as signoff runs
+its wiring part:
+
+.. code-block:: sh
+
+   $PYTHON_EXE tests/cases/kit_wide_pair.py wide_pair.gds
+   klayout -b -r $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc \
+       -rd input=$PWD/wide_pair.gds -rd report=$PWD/back.lyrdb \
+       -rd top_cell=wide_pair -rd topcell=wide_pair -rd thr=1 -rd threads=1 \
+       -rd run_mode=flat -rd log=/dev/null -rd no_recommended=false \
+       -rd no_feol=true
+
+The kit's own runner in its default deep mode (``$PYTHON_EXE run_drc.py
+--path=wide_pair.gds --topcell=wide_pair --mp=1 --density_thr=1
+--no_density``, main and extra decks) placed the same markers. The table
+gives the rule that fired on each pair, by the widths of its two lines.
+
+=========  ===========  ===========  ===========  ===========  ===========
+Metal      0.4, 0.4 um  1.0, 1.0 um  0.4, 0.2 um  0.2, 0.4 um  0.2, 0.2 um
+=========  ===========  ===========  ===========  ===========  ===========
+Metal1     none         none         M1.e         M1.e         none
+Metal2     none         none         M2.e         M2.e         none
+Metal3     none         none         M3.e         M3.e         none
+Metal4     none         none         M4.e         M4.e         none
+Metal5     none         none         M5.e         M5.e         none
+=========  ===========  ===========  ===========  ===========  ===========
+
+The deck is the kit's and is not edited. The own layout rule script measures
+the wide-metal spacing with the wide line on either side of any neighbour,
+and its row wide_metal_spacing holds the drawn core (0.16 um of margin, on
+M2.e at x 3.7 um, y 261.9 um). The miss stands in signoff/pending.
 
 10.5 Operating points of the schematic at slow_cold
 ---------------------------------------------------
@@ -437,15 +471,15 @@ kept; the case stands in signoff/pending.
 10.6 Offset spread on the extracted core
 ----------------------------------------
 
-Over the same 8 mismatch seeds, the trim reading at 27 C and 2.25 V spreads
-with a standard deviation of 1.13 mV at tt on the extracted core (run E1)
-against 2.96 mV on the schematic (run S4), and the worst untrimmed error falls
-from 8.22 to 4.97 mV. The kit's mismatch model draws each instance's
-threshold with a deviation inversely proportional to the square root of its
-W times L, and the extracted fingers draw independently (read per finger with
-ngspice on seed 1), so splitting the schematic's multi-finger devices into
-fingers should not change the spread. The cause is not found yet. The
-trimmed error meets its row on both netlists; the residue table of the
+Over the same 8 mismatch seeds, the trim reading at code 0, 10 mA, 2.5 V and
+27 C spreads with a standard deviation of 1.13 mV at tt on the extracted core
+(run E1) against 2.96 mV on the schematic (run S4), and the worst untrimmed
+error falls from 8.22 to 4.97 mV. The kit's mismatch model draws each
+instance's threshold with a deviation inversely proportional to the square
+root of its W times L, and the extracted fingers draw independently (read per
+finger with ngspice on seed 1), so splitting the schematic's multi-finger
+devices into fingers should not change the spread. The cause is not found yet.
+The trimmed error meets its row on both netlists; the residue table of the
 README is the extracted one.
 
 11. Model
