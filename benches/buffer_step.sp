@@ -44,7 +44,7 @@ Rhold   n1     bin_l  1g
 
 * ammeter on the core supply
 Vcm     vdd    vddc   0
-XCORE   vddc   0      vout   fb     vref   n1     bin    ib_ea  ib_buf  pudl_core
+XCORE   vddc   0      vout   fb     vref   n1     bin    ib_ea  ib_buf  n1  pudl_core
 
 * the slew aid's diode node carries no current on a steady supply
 .nodeset v(xcore.dd)=0

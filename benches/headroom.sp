@@ -25,7 +25,7 @@ XLDIVJ ibdivj ibdivj vddj vddj sg13_hv_pmos w=10u l=4u ng=1 ad=4p as=4p pd=21.6u
 VoutJ  voutsj 0    pwl(0 0 1u 0 11u 1.2)
 RoutJ  voutsj voutj 1
 CloadJ voutj 0     500p
-XCOREJ vddj  0     voutj fb    vref  n1j   n1j   ibeaj ibbufj pudl_core
+XCOREJ vddj  0     voutj fb    vref  n1j   n1j   ibeaj ibbufj n1j pudl_core
 
 * ----------------------------------------------------------------------------
 * Driven core: bin from a bench source through 10 kOhm, n1 left to the amplifier
@@ -38,7 +38,7 @@ Rbin   bins  bind  10k
 VoutD  voutsd 0    pwl(0 0 1u 0 11u 1.2)
 RoutD  voutsd voutd 1
 CloadD voutd 0     500p
-XCORED vddd  0     voutd fb    vref  n1d   bind  ibead ibbufd pudl_core
+XCORED vddd  0     voutd fb    vref  n1d   bind  ibead ibbufd n1d pudl_core
 
 .control
 * run 1: fb 50 mV below vref, lowest swing on the joined core, drive at

@@ -2,10 +2,10 @@
 * pudl.spice  PUDL regulator top level, open and closed
 * ============================================================================
 
-.subckt pudl_open vdd vss vout vref trim0 trim1 trim2 trim3 n1 bin
+.subckt pudl_open vdd vss vout vref trim0 trim1 trim2 trim3 n1 bin aid
 
 XBIAS  vdd vss ib_ea ib_buf ib_div                          pudl_bias
-XCORE  vdd vss vout fb vref n1 bin ib_ea ib_buf             pudl_core
+XCORE  vdd vss vout fb vref n1 bin ib_ea ib_buf aid         pudl_core
 XDIV   vdd vss vout fb ib_div trim0 trim1 trim2 trim3       pudl_divider
 
 * ----------------------------------------------------------------------------
@@ -19,6 +19,6 @@ XWDIV  ib_div vss  cparasitic c=30f
 
 .subckt pudl vdd vss vout vref trim0 trim1 trim2 trim3
 
-XOPEN  vdd vss vout vref trim0 trim1 trim2 trim3 n1 n1      pudl_open
+XOPEN  vdd vss vout vref trim0 trim1 trim2 trim3 n1 n1 n1   pudl_open
 
 .ends pudl

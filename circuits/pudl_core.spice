@@ -3,9 +3,11 @@
 * ============================================================================
 
 * n1 and bin are separate pins so that the loop can be broken at the buffer
-* input after the core is extracted; pudl joins them.
+* input after the core is extracted; pudl joins them. aid is the output of the
+* transient path, a third pin so that a bench can measure what the path puts
+* into n1 at rest; pudl joins it to n1 as well.
 
-.subckt pudl_core vdd vss vout fb vref n1 bin ib_ea ib_buf
+.subckt pudl_core vdd vss vout fb vref n1 bin ib_ea ib_buf aid
 
 XEA    vdd vss vref fb n1 vout ib_ea adapt dd  pudl_ea
 XBUF   vdd vss bin gate sense ib_buf adapt     pudl_buffer

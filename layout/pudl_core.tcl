@@ -478,7 +478,7 @@ set spines {
     fb 0.3  vref 0.3  n1 0.5  bin 0.3  tail 0.3  ea_f1 0.3  ea_f2 0.3
     ea_nf 0.3  ea_vnc 0.3  ea_vpl 0.3  ea_vpc 0.3  ea_ns 0.3  ea_t1 0.3
     ea_c1 0.3  ea_p1 0.3  ea_p2 0.3  ea_dm 0.3  buf_drain 0.3  buf_ns 0.3
-    buf_na 0.3  buf_nc 0.3  buf_share 0.3  dd 0.3
+    buf_na 0.3  buf_nc 0.3  buf_share 0.3  dd 0.3  aid 0.3
 }
 set mx0 [expr {4.0 + $mim_pitch / 2.0}]
 set mx3 [expr {$mx0 + 3 * $mim_pitch}]
@@ -489,7 +489,7 @@ foreach {net half} $spines {
     set sh($net) $half
     set x [expr {$x + $half + 0.9}]
 }
-set ports {vss fb vref n1 bin ib_ea ib_buf}
+set ports {vss fb vref n1 bin ib_ea ib_buf aid}
 set ypin [expr {$rows_y0 - 1.0}]
 
 # pass array: vdd straps, gate bus and sense lines reach their spines
