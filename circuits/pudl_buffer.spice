@@ -2,7 +2,7 @@
 * pudl_buffer.spice  Dynamically biased super source follower
 * ============================================================================
 
-.subckt pudl_buffer vdd vss bin gate sense ib adapt
+.subckt pudl_buffer vdd vss bin gate sense ib adapt share
 
 * ----------------------------------------------------------------------------
 * Floor current from the 1 uA bias sink

@@ -5,12 +5,15 @@
 * n1 and bin are separate pins so that the loop can be broken at the buffer
 * input after the core is extracted; pudl joins them. aid is the output of the
 * transient path, a third pin so that a bench can measure what the path puts
-* into n1 at rest; pudl joins it to n1 as well.
+* into n1 at rest; pudl joins it to n1 as well. The load-edge detector's
+* input node is brought up to the core as edge_x, labelled in the drawn core,
+* so a bench can hold the path at its event current.
 
 .subckt pudl_core vdd vss vout fb vref n1 bin ib_ea ib_buf aid
 
-XEA    vdd vss vref fb n1 vout ib_ea adapt dd  pudl_ea
-XBUF   vdd vss bin gate sense ib_buf adapt     pudl_buffer
-XPASS  vdd gate vout sense                     pudl_pass
+XEA    vdd vss vref fb n1 vout ib_ea adapt dd              pudl_ea
+XBUF   vdd vss bin gate sense ib_buf adapt share           pudl_buffer
+XPASS  vdd gate vout sense                                 pudl_pass
+XEDGE  vdd vss vout fb vref aid sense ib_ea share edge_x  pudl_edge
 
 .ends pudl_core

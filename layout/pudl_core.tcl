@@ -456,6 +456,49 @@ set rows [list \
       [list XBUF_XMPF  $P 4    1   7 gate      ib_buf    vdd] \
       [list XBUF_XMPD  $P 4    0.5 4 buf_share buf_share vdd] \
       [list XBUF_XMPS  $P 4    0.5 11 gate     buf_share vdd] ]]] \
+  [list \
+    [list vss [list \
+      [list XEDGE_XMNF $N 1    2   1 edge_nf  edge_nf  vss] \
+      [list XEDGE_XMD  $N 1    2   1 edge_x   edge_x   vss] \
+      [list XEDGE_XMB1 $N 1    2   1 edge_vb  edge_vb  edge_vb2] \
+      [list XEDGE_XMB2 $N 4    2   1 edge_vb2 edge_vb2 vss] \
+      [list XEDGE_XMC  $N 1    2   1 edge_yf  edge_vb  edge_x] \
+      [list XEDGE_XMRM $N 1    2   1 edge_q   edge_x   vss] \
+      [list XEDGE_XMRT $N 3.3  2   1 edge_z   edge_nf  vss] \
+      [list XEDGE_XMRD $N 1    1   1 edge_z   edge_z   vss] \
+      [list XEDGE_XMRB $N 1    1   1 edge_z   edge_g   vss] \
+      [list XEDGE_XMRW $N 4    1   1 edge_w   edge_z   vss] \
+      [list XEDGE_XMFT $N 3.3  2   1 edge_zf  edge_nf  vss] \
+      [list XEDGE_XMFD $N 1    0.5 1 edge_zf  edge_zf  vss] \
+      [list XEDGE_XMFB $N 1    1   1 edge_zf  edge_h   vss] \
+      [list XEDGE_XMFO $N 8    0.5 2 aid      edge_zf  vss] \
+      [list XEDGE_XMDA $N 1    4   1 edge_da  edge_da  vss] \
+      [list XEDGE_XMDB $N 1    4   1 edge_db  edge_db  vss] \
+      [list XEDGE_XMAN $N 1    4   1 edge_pa  edge_da  vss] \
+      [list XEDGE_XMBN $N 1    4   1 edge_pb  edge_db  vss] \
+      [list XEDGE_XMGD $N 1.3  4   1 edge_g   edge_db  vss] \
+      [list XEDGE_XMHD $N 1.3  4   1 edge_h   edge_da  vss] ]]] \
+  [list \
+    [list edge_gt [list \
+      [list XEDGE_XMGA $P 2    0.5 1 edge_da  fb       edge_gt] \
+      [list XEDGE_XMGB $P 2    0.5 1 edge_db  vref     edge_gt] ]] \
+    [list vdd [list \
+      [list XEDGE_XMT  $P 1    8   1 edge_x   ib_ea    vdd] \
+      [list XEDGE_XMTB $P 1    8   1 edge_vb  ib_ea    vdd] \
+      [list XEDGE_XMTF $P 1    8   1 edge_nf  ib_ea    vdd] \
+      [list XEDGE_XMGT $P 1    12  1 edge_gt  ib_ea    vdd] \
+      [list XEDGE_XMRQ $P 1    1   1 edge_q   edge_q   vdd] \
+      [list XEDGE_XMRZ $P 2    1   1 edge_z   edge_q   vdd] \
+      [list XEDGE_XMRP $P 2    0.5 1 edge_w   edge_w   vdd] \
+      [list XEDGE_XMRO $P 8    0.5 2 edge_ro  edge_w   vdd] \
+      [list XEDGE_XMRL $P 8    0.5 4 aid      buf_share edge_ro] \
+      [list XEDGE_XMRS $P 4    0.5 1 sense    edge_w   vdd] \
+      [list XEDGE_XMFQ $P 1    1   1 edge_yf  edge_yf  vdd] \
+      [list XEDGE_XMFZ $P 2    1   1 edge_zf  edge_yf  vdd] \
+      [list XEDGE_XMAP $P 1    4   1 edge_pa  edge_pa  vdd] \
+      [list XEDGE_XMBP $P 1    4   1 edge_pb  edge_pb  vdd] \
+      [list XEDGE_XMGU $P 1    4   1 edge_g   edge_pa  vdd] \
+      [list XEDGE_XMHU $P 1    4   1 edge_h   edge_pb  vdd] ]]] \
 ]
 
 # MIM block at the bottom, rows above it, pass array on top
@@ -479,6 +522,9 @@ set spines {
     ea_nf 0.3  ea_vnc 0.3  ea_vpl 0.3  ea_vpc 0.3  ea_ns 0.3  ea_t1 0.3
     ea_c1 0.3  ea_p1 0.3  ea_p2 0.3  ea_dm 0.3  buf_drain 0.3  buf_ns 0.3
     buf_na 0.3  buf_nc 0.3  buf_share 0.3  dd 0.3  aid 0.3
+    edge_x 0.3  edge_nf 0.3  edge_vb 0.3  edge_vb2 0.3  edge_yf 0.3  edge_q 0.3
+    edge_z 0.3  edge_w 0.3  edge_ro 0.3  edge_zf 0.3  edge_g 0.3  edge_h 0.3
+    edge_gt 0.3  edge_da 0.3  edge_db 0.3  edge_pa 0.3  edge_pb 0.3
 }
 set mx0 [expr {4.0 + $mim_pitch / 2.0}]
 set mx3 [expr {$mx0 + 3 * $mim_pitch}]
@@ -563,6 +609,20 @@ rect via5 [expr {$sx(dd) - 1.6}] [expr {$ydd - 1.6}] [expr {$sx(dd) + 1.6}] [exp
 rect via4 [expr {$sx(dd) - 0.2}] [expr {$ydd - 1.9}] [expr {$sx(dd) + 0.2}] [expr {$ydd + 1.9}]
 rect metal4 [expr {$sx(dd) - 0.3}] [expr {$ydd - 2.0}] [expr {$sx(dd) + 0.3}] [expr {$ydd + 2.0}]
 
+# load-edge detector MIMs in a row below the Miller block: their bottom plates
+# join the Miller bottom plates (vout) on metal5 between the rows, their top
+# plates reach the edge_x spine on TopMetal1
+set yx [expr {$my0 - $mim_pitch}]
+for {set i 0} {$i < 3} {incr i} {
+    mim XEDGE_XCC[expr {$i + 1}] $mim_size [expr {$mx0 + $i * $mim_pitch}] $yx
+}
+rect metal5 [expr {$mx0 - 15.0}] [expr {$mim_y0 - 2.0}] [expr {$mx0 + 2 * $mim_pitch + 15.0}] [expr {$mim_y0 + 2.0}]
+rect metal6 [expr {$mx0 + 10.0}] [expr {$yx - 4.0}] [expr {$sx(edge_x) + 2.0}] [expr {$yx + 4.0}]
+rect metal5 [expr {$sx(edge_x) - 2.0}] [expr {$yx - 2.0}] [expr {$sx(edge_x) + 2.0}] [expr {$yx + 2.0}]
+rect via5 [expr {$sx(edge_x) - 1.6}] [expr {$yx - 1.6}] [expr {$sx(edge_x) + 1.6}] [expr {$yx + 1.6}]
+rect via4 [expr {$sx(edge_x) - 0.2}] [expr {$yx - 1.9}] [expr {$sx(edge_x) + 0.2}] [expr {$yx + 1.9}]
+rect metal4 [expr {$sx(edge_x) - 0.3}] [expr {$yx - 2.0}] [expr {$sx(edge_x) + 0.3}] [expr {$yx + 2.0}]
+
 # -----------------------------------------------------------------------------
 # Spines and pins
 # -----------------------------------------------------------------------------
@@ -577,12 +637,14 @@ foreach {net half} $spines {
         sense {set hi $ysense}
         n1    {set lo $yn1}
         dd    {set lo $ydd}
+        edge_x {set lo $yx}
     }
     spine $net $sx($net) $lo $hi $half
 }
 foreach net $ports { pin $net metal4 $sx($net) $ypin }
 pin gate metal4 $sx(gate) $ygate
 pin dd metal4 $sx(dd) $ydd
+pin edge_x metal4 $sx(edge_x) $yx
 
 # -----------------------------------------------------------------------------
 # Output

@@ -323,7 +323,7 @@ Vout   vout  0  1.2
 XMA    adapt adapt vdd vdd sg13_hv_pmos w=40u l=1u ng=5 ad=16p as=16p pd=88u ps=88u
 * bin at the supply holds the follower and its shunt off
 Vbin   bin   0  {vdd}
-XBUF   vdd 0 bin gate sense ib adapt pudl_buffer
+XBUF   vdd 0 bin gate sense ib adapt share pudl_buffer
 XPASS  vdd gate vout sense pudl_pass
 """
 
@@ -397,7 +397,7 @@ Vn1    n1    0  1
 Vbin   bin   0  {vdd}
 Vgate  gate  0  {vdd}
 XEA    vdd 0 vref fb n1 vout ibea adapt dd pudl_ea
-XBUF   vdd 0 bin gate sense ibbuf adapt pudl_buffer
+XBUF   vdd 0 bin gate sense ibbuf adapt share pudl_buffer
 XPASS  vdd gate vout sense pudl_pass
 .nodeset v(dd)=0
 
