@@ -70,3 +70,173 @@ The changes are listed below with the reason for each.
        through the sink, and start the operating point from vout = 1.2 V.
      - With a pure sink the operating point at -40 C failed or fell back to
        ngspice's transient solution in some runs.
+
+3. Transient path
+=================
+
+Three additions inside the core answer the light-load transients of the
+architecture, Section 8.1. Each drives the core pin aid, which pudl joins to
+n1, so a bench can measure the net current that they put into n1. None of
+them has an output device that conducts at rest.
+
+3.1 Choice of technique
+-----------------------
+
+The four ways of the architecture, Section 8.2, were weighed against the
+release, which must lose about 190 mV at fast_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Way
+     - Figure
+     - Verdict
+   * - Cascode compensation
+     - The eight Miller units returned to f2 gave -34 to -52 degrees at
+       fast_hot from 0.1 to 20 mA (trial on a schematic copy).
+     - A redesign of the loop and of its locked margins, not taken.
+   * - Smaller Cm
+     - 5 pF bought 70 to 80 mV of release at a light-load margin of 46.6
+       degrees at fast_hot; 2.5 pF gave 29.5 degrees.
+     - Uses up the margin that the locked rows need.
+   * - Error-adaptive tail
+     - At 0.1 mA the tail is 2.2 uA; to move n1 by 0.5 V in 0.2 us through
+       11 pF it must reach about 28 uA, a boost of 13 that must stay below
+       one over every corner and seed to avoid latch-up of the bias loop.
+     - The boost cannot be both that large and safe.
+   * - Detector with gain (chosen)
+     - A rate detector on vout with a threshold and a current gain of 32 to
+       64 ahead of class-B outputs; release 1.347 V and wake-up dip 223 mV at
+       tt on the schematic against 1.470 V and 299 mV without it.
+     - No standing current reaches n1, the locked margins are untouched at
+       rest, and the side that acts is chosen by vout's level (T4).
+
+3.2 Load-edge path (pudl_edge)
+------------------------------
+
+Three 29 um MIM units (3.8 pF) couple vout into node x, which rests at a
+62 nA trickle in an NMOS diode. A rising vout drives the diode, and a falling
+vout turns on an NMOS common gate whose gate sits about 50 mV below two diode
+drops, so at rest it carries about a quarter of the trickle. Each side copies
+its current at 2 into a node with a threshold sink of 3.3 times the trickle,
+which is about 0.02 V/us of vout, and only the excess reaches a diode and the
+output mirror. The devices are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 58
+
+   * - Devices
+     - Size
+     - Role
+   * - XMT, XMTB, XMTF
+     - 1u/8u PMOS
+     - 62 nA trickles from the amplifier's 1 uA diode
+   * - XCC1 to XCC3
+     - 3 x 29 um MIM
+     - 3.8 pF from vout to x
+   * - XMD, XMC, XMB1, XMB2
+     - 1u/2u, 1u/2u, 1u/2u, 4u/2u NMOS
+     - class-AB input: diode for a rise, common gate for a fall
+   * - XMRM, XMRQ, XMRZ, XMRT, XMRD
+     - 1u/2u, 1u/1u, 2u/1u, 3.3u/2u, 1u/1u
+     - rise side: copy at 2, threshold, diode z
+   * - XMRW, XMRP, XMRO, XMRS
+     - 4u/1u, 2u/0.5u, 16u/0.5u, 4u/0.5u
+     - gain 4 then 8 into aid (64 from the detector's excess) and 2 into the
+       sense diode
+   * - XMRL
+     - 32u/0.5u PMOS, gate at the buffer's share diode
+     - caps the push at about 1.1 times the sense current
+   * - XMFQ, XMFZ, XMFT, XMFD, XMFO
+     - 1u/1u, 2u/1u, 3.3u/2u, 1u/0.5u, 16u/0.5u
+     - fall side: gain 32 from the detector's excess
+   * - XMFL
+     - 8u/1u NMOS, gate at the sense node
+     - caps the pull at about the sense current
+   * - XMGT, XMGA, XMGB and mirrors
+     - 42 nA tail, 2u/0.5u pair on fb and vref
+     - g blocks the rise side while vout is about 19 mV low, h blocks the
+       fall side while it is about 19 mV high
+
+3.3 Small-signal analysis
+-------------------------
+
+At rest both outputs sit below their thresholds, so the path puts no current
+into n1 (0.06 to 2 nA on the schematic at the three corners) and adds only
+3.8 pF in series with 1.7 uS to vout (a corner at 72 kHz), which the 500 pF
+load does not notice. The stability bench's margins are those of the core
+without the path.
+
+While a side conducts, its input node is the diode's gm_d behind C_c, so the
+path is a capacitance k = A C_c/(Cm + C_n1) into n1 only below
+f_d = gm_d/(2 pi C_c) and a conductance G = A gm_d above it (finding T1).
+With A = 32 and 0.4 uA in the common gate, f_d is about 0.5 MHz and G about
+0.36 mS. At 0.1 mA gm_p is about 3 mS, so the zero that G forms with k0 lies
+at G C_L/(gm_p k0^2 (Cm + C_n1)), about 6 times the inner crossover, and the
+margin falls to about 10 degrees: the event bench measured 8.5 degrees at tt
+on the extracted core with the fall side held at 4 uA. At 20 mA gm_p is about
+150 mS and the same G costs about 10 degrees (75 to 80 degrees measured).
+
+Both outputs are therefore capped by a copy of the sense current, the push by
+XMRL at about 1.1 times and the pull by XMFL at about one times the sense
+current. At light load a held side is then a current source, not a
+conductance, at the crossover, and its strength rises with gm_p as the load
+rises. The rise side's feed into the sense diode lifts the buffer's pull-up
+and the amplifier's tail for the length of the event (T3).
+
+3.4 Supply-edge aid (pudl_lineaid)
+----------------------------------
+
+A 0.5 pF MIM (18 um) couples vdd into a class-AB node (NMOS diode for a rise,
+NMOS common gate for a fall, each at 25 nA). Each side copies at 2 against a
+75 nA threshold and drives an output of 11 times into aid, so n1 follows vdd
+with no dead zone beyond the threshold. It replaces the slew aid (XCD, XMDD,
+XMDM, XMDP, XMDO), whose first 0.5 V of an edge was lost. The rising side
+needs no bias: before the bias runs, the threshold is absent and the output
+follows the supply ramp, as the slew aid did.
+
+3.5 Current limit (pudl_limit)
+------------------------------
+
+A self-cascoded copy of the sense diode at 1/1000 of the sense current
+(1/100000 of the pass current) sinks from node lz against a 0.3 uA PMOS copy
+of the bias, in one branch, so lz falls only when the pass current passes
+about 30 mA. lz drives a 10u/1u PMOS that sources into aid and lifts n1, and
+an 18 um MIM from lz to aid makes lz the limit loop's dominant pole. The
+branch carries the smaller of the two currents, about 1 nA at 0.1 mA and
+0.2 uA at 20 mA. The limit sits above the 24 mA of pass_drive at slow_cold
+and below the 60 mA short-circuit row at fast_hot.
+
+3.6 Current budget
+------------------
+
+The additions' standing currents at 0.1 mA and tt are listed below against
+the 1.5 uA that the architecture, Section 8.3, allows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Addition
+     - Current
+   * - Load-edge path (three trickles, common gate, gating pair and mirrors)
+     - about 0.6 uA
+   * - Supply-edge aid (reference, input node, two threshold branches)
+     - about 0.15 uA
+   * - Current limit (one branch at 0.1 mA)
+     - about 1 nA
+   * - Slew aid removed
+     - 0
+
+3.7 The review's rules
+----------------------
+
+T1 is kept by gain after the detector and a threshold of 0.02 V/us, and the
+path's conductance at light load is bounded by the caps of Section 3.3. T2 is
+kept by class-B outputs behind thresholds of 1.5 to 3.3 times their rest
+input, and the rest current into n1 is a row. T3 is kept by the sense feed and
+the caps, and by the event bench. T4 is kept by the gating pair: the rise side
+is blocked while vout is below its set point, so the soft start is not braked.
+T5 is kept by the current limit of Section 3.5 in place of a clamp on n1.

@@ -471,7 +471,8 @@ set rows [list \
       [list XEDGE_XMFT $N 3.3  2   1 edge_zf  edge_nf  vss] \
       [list XEDGE_XMFD $N 1    0.5 1 edge_zf  edge_zf  vss] \
       [list XEDGE_XMFB $N 1    1   1 edge_zf  edge_h   vss] \
-      [list XEDGE_XMFO $N 8    0.5 2 aid      edge_zf  vss] \
+      [list XEDGE_XMFO $N 8    0.5 2 edge_fo  edge_zf  vss] \
+      [list XEDGE_XMFL $N 8    1   1 aid      sense    edge_fo] \
       [list XEDGE_XMDA $N 1    4   1 edge_da  edge_da  vss] \
       [list XEDGE_XMDB $N 1    4   1 edge_db  edge_db  vss] \
       [list XEDGE_XMAN $N 1    4   1 edge_pa  edge_da  vss] \
@@ -524,7 +525,7 @@ set spines {
     buf_na 0.3  buf_nc 0.3  buf_share 0.3  dd 0.3  aid 0.3
     edge_x 0.3  edge_nf 0.3  edge_vb 0.3  edge_vb2 0.3  edge_yf 0.3  edge_q 0.3
     edge_z 0.3  edge_w 0.3  edge_ro 0.3  edge_zf 0.3  edge_g 0.3  edge_h 0.3
-    edge_gt 0.3  edge_da 0.3  edge_db 0.3  edge_pa 0.3  edge_pb 0.3
+    edge_gt 0.3  edge_da 0.3  edge_db 0.3  edge_pa 0.3  edge_pb 0.3  edge_fo 0.3
 }
 set mx0 [expr {4.0 + $mim_pitch / 2.0}]
 set mx3 [expr {$mx0 + 3 * $mim_pitch}]
