@@ -46,9 +46,6 @@ Rhold   n1     bin_l  1g
 Vcm     vdd    vddc   0
 XCORE   vddc   0      vout   fb     vref   n1     bin    ib_ea  ib_buf  n1  pudl_core
 
-* the slew aid's diode node carries no current on a steady supply
-.nodeset v(xcore.dd)=0
-
 * The configurations' rshunt option keeps the cut-off follower's sweep points
 * DC solutions at -40 C (see the note beside it in signoff/pudl.toml).
 

@@ -16,9 +16,7 @@ Rkeep  vout  0  12k
 
 X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
 
-* the slew aid's diode node carries no current on a steady supply; started
-* anywhere else, the solver can fall back to a transient that leaves it charged
-.nodeset v(vout)=1.2 v(x1.xopen.xcore.dd)=0
+.nodeset v(vout)=1.2
 .save v(vout)
 
 .control

@@ -17,9 +17,7 @@ Iload  vout  0  pwl(0 0.9m 20u 0.9m 21u 19.9m 60u 19.9m 61u 0.9m 100u 0.9m 101u 
 
 X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
 
-* the slew aid's diode node carries no current on a steady supply; started
-* anywhere else, the solver can fall back to a transient that leaves it charged
-.nodeset v(vout)=1.2 v(x1.xopen.xcore.dd)=0
+.nodeset v(vout)=1.2
 
 .option method=gear
 .save v(vout)

@@ -15,9 +15,7 @@ Iload  vout  0  0
 
 X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
 
-* the slew aid's diode node carries no current on a steady supply; started
-* anywhere else, the solver can fall back to a transient that leaves it charged
-.nodeset v(vout)=1.2 v(x1.xopen.xcore.dd)=0
+.nodeset v(vout)=1.2
 
 .control
 * the stop lies just past 19.9 mA so that rounding keeps the last point

@@ -26,9 +26,7 @@ Iz     0     n1  dc 0 ac 0
 
 X1 vdd 0 vout vref trim0 trim1 trim2 trim3 n1 bin n1 pudl_open
 
-* the slew aid's diode node carries no current on a steady supply; started
-* anywhere else, the solver can fall back to a transient that leaves it charged
-.nodeset v(vout)=1.2 v(x1.xcore.dd)=0
+.nodeset v(vout)=1.2
 
 .control
 set wr_singlescale

@@ -155,8 +155,7 @@ Iload  vout  0  %(load)g
 X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
 """
 
-# slew aid's diode node at its steady state
-READING_STARTS = [".nodeset v(vout)=1.2", ".nodeset v(x1.xopen.xcore.dd)=0"]
+READING_STARTS = [".nodeset v(vout)=1.2"]
 
 READING = """
 .control

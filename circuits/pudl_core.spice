@@ -9,8 +9,14 @@
 
 .subckt pudl_core vdd vss vout fb vref n1 bin ib_ea ib_buf aid
 
-XEA    vdd vss vref fb n1 vout ib_ea adapt dd  pudl_ea
+XEA    vdd vss vref fb n1 vout ib_ea adapt     pudl_ea
 XBUF   vdd vss bin gate sense ib_buf adapt     pudl_buffer
 XPASS  vdd gate vout sense                     pudl_pass
+
+* ----------------------------------------------------------------------------
+* Transient path into aid
+* ----------------------------------------------------------------------------
+XLINE  vdd vss aid ib_ea                       pudl_lineaid
+XLIM   vdd vss aid sense ib_ea                 pudl_limit
 
 .ends pudl_core

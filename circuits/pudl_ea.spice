@@ -2,7 +2,7 @@
 * pudl_ea.spice  Load-scaled folded-cascode error amplifier
 * ============================================================================
 
-.subckt pudl_ea vdd vss vref fb n1 vout ib adapt dd
+.subckt pudl_ea vdd vss vref fb n1 vout ib adapt
 
 * ----------------------------------------------------------------------------
 * Fixed references from the 1 uA bias sink
@@ -88,19 +88,6 @@ XMPLX1 vdd   c1    vdd   vdd   sg13_hv_pmos w=8u   l=2u ng=1 ad=1.52p as=1.52p p
 XMPLX2 vdd   c1    vdd   vdd   sg13_hv_pmos w=8u   l=2u ng=1 ad=1.52p as=1.52p pd=8.38u ps=8.38u
 XMPLC1 c1    vpl   p1    vdd   sg13_hv_pmos w=20u  l=0.5u ng=2 ad=8p  as=8p    pd=43.2u ps=43.2u
 XMPLC2 n1    vpl   p2    vdd   sg13_hv_pmos w=20u  l=0.5u ng=2 ad=8p  as=8p    pd=43.2u ps=43.2u
-
-* ----------------------------------------------------------------------------
-* Supply-ramp slew aid
-* ----------------------------------------------------------------------------
-* While vdd ramps, 1 pF passes C*dvdd/dt into the NMOS diode, and a gain of 10
-* sources Cm*dvdd/dt into n1, so n1 and the gate rise with vdd and the pass
-* device does not overdrive vout. With a steady supply every device is off.
-* dd is the top plate and a port, so benches can start it after extraction.
-XCD    dd    vdd   cap_cmim w=26u l=26u
-XMDD   dd    dd    vss   vss   sg13_hv_nmos w=1u   l=2u ng=1 ad=0.4p  as=0.4p  pd=3.6u  ps=3.6u
-XMDM   dm    dd    vss   vss   sg13_hv_nmos w=5u   l=2u ng=1 ad=2p    as=2p    pd=11.6u ps=11.6u
-XMDP   dm    dm    vdd   vdd   sg13_hv_pmos w=1u   l=2u ng=1 ad=0.4p  as=0.4p  pd=3.6u  ps=3.6u
-XMDO   n1    dm    vdd   vdd   sg13_hv_pmos w=2u   l=2u ng=1 ad=0.8p  as=0.8p  pd=5.6u  ps=5.6u
 
 * ----------------------------------------------------------------------------
 * Miller capacitor, 10 pF from n1 to vout in 29 um units

@@ -134,8 +134,7 @@ Vrefs  vrefs 0  0.6
 Rkeep  vout  0  12k
 """
 
-# the slew aid's diode node carries no current on a steady supply
-STEADY = ".nodeset v(vout)=1.2 v(x1.xopen.xcore.dd)=0\n"
+STEADY = ".nodeset v(vout)=1.2\n"
 
 
 def regulator_dc(header, netlist) -> str:
@@ -186,7 +185,7 @@ Bload  vout  0  i = {{iload-0.1m}} * tanh(v(vout) / 0.1)
 Vz     bin   n1  dc 0 ac 0
 Iz     0     n1  dc 0 ac 0
 X1 vdd 0 vout vref trim0 trim1 trim2 trim3 n1 bin pudl_open
-.nodeset v(vout)=1.2 v(x1.xcore.dd)=0
+.nodeset v(vout)=1.2
 {extra}
 .control
 """ + LOOP_ONE.format(index=index) + ".endc\n", levels=True)
@@ -396,10 +395,9 @@ Vn1    n1    0  1
 * at each load's level and bin at the supply
 Vbin   bin   0  {vdd}
 Vgate  gate  0  {vdd}
-XEA    vdd 0 vref fb n1 vout ibea adapt dd pudl_ea
+XEA    vdd 0 vref fb n1 vout ibea adapt pudl_ea
 XBUF   vdd 0 bin gate sense ibbuf adapt pudl_buffer
 XPASS  vdd gate vout sense pudl_pass
-.nodeset v(dd)=0
 
 .control
 """ + points + ".endc\n")
@@ -418,8 +416,7 @@ Vfb    fb    0  0.6
 Vn1    n1    0  dc {n1_v:.6g} ac 0
 """ + bias_feed(ib_ea="ib") + f"""
 * adapt carries no load share here
-XEA    vdd 0 vref fb n1 vout ib adapt dd pudl_ea
-.nodeset v(dd)=0
+XEA    vdd 0 vref fb n1 vout ib adapt pudl_ea
 
 .control
 ac lin 1 {CM_HZ:g} {CM_HZ:g}

@@ -154,7 +154,7 @@ def test_operating_point_known_answer():
     voltages = bench.operating_point((CASES / "trim_op_point.txt").read_text())
     assert voltages["vout"] == pytest.approx(1.20097)
     assert voltages["x1.xopen.xdiv.nu5"] == pytest.approx(0.94)
-    assert voltages["x1.xopen.xcore.dd"] == pytest.approx(1.25e-3)
+    assert voltages["x1.xopen.xcore.gate"] == pytest.approx(1.52)
     assert not any("#" in node for node in voltages)
 
 
@@ -163,7 +163,7 @@ def test_solution_nodesets_leave_out_sources_and_code_nodes():
     assert lines == [
         ".nodeset v(vout)=1.20097",
         ".nodeset v(x1.xopen.xdiv.nu5)=0.94",
-        ".nodeset v(x1.xopen.xcore.dd)=0.00125",
+        ".nodeset v(x1.xopen.xcore.gate)=1.52",
     ]
 
 
