@@ -414,9 +414,7 @@ set rows [list \
       [list XEA_XMNC4  $N 1    8   1 ea_vpl ea_nf  vss] \
       [list XEA_XSINK  $N 12.8 2  20 $sinks ea_ns vss] \
       [list XEA_XMNC1  $N 10   0.5 2 ea_c1  ea_vnc ea_f1] \
-      [list XEA_XMNC2  $N 10   0.5 2 n1     ea_vnc ea_f2] \
-      [list XEA_XMDD   $N 1    2   1 dd     dd     vss] \
-      [list XEA_XMDM   $N 5    2   1 ea_dm  dd     vss] ]]] \
+      [list XEA_XMNC2  $N 10   0.5 2 n1     ea_vnc ea_f2] ]]] \
   [list \
     [list tail [list [pair_dummy XEA_XMPX1] [side_b XEA_XMP2A] [side_a XEA_XMP1A] [side_a XEA_XMP1B] [side_b XEA_XMP2B] [pair_dummy XEA_XMPX2]]] \
     [list ea_vpc [list \
@@ -438,9 +436,7 @@ set rows [list \
       [list XEA_XMPTC  $P 10   0.5 4 tail   ea_vpc ea_t1] \
       [list XEA_XLOAD  $P 8    2  10 $loads ea_c1 vdd] \
       [list XEA_XMPLC1 $P 10   0.5 2 ea_c1  ea_vpl ea_p1] \
-      [list XEA_XMPLC2 $P 10   0.5 2 n1     ea_vpl ea_p2] \
-      [list XEA_XMDP   $P 1    2   1 ea_dm  ea_dm  vdd] \
-      [list XEA_XMDO   $P 2    2   1 n1     ea_dm  vdd] ]]] \
+      [list XEA_XMPLC2 $P 10   0.5 2 n1     ea_vpl ea_p2] ]]] \
   [list \
     [list vss [list \
       [list XBUF_XSHNT $N 5    0.5 22 $shunt   buf_drain vss] \
@@ -500,6 +496,28 @@ set rows [list \
       [list XEDGE_XMBP $P 1    4   1 edge_pb  edge_pb  vdd] \
       [list XEDGE_XMGU $P 1    4   1 edge_g   edge_pa  vdd] \
       [list XEDGE_XMHU $P 1    4   1 edge_h   edge_pb  vdd] ]]] \
+  [list \
+    [list vss [list \
+      [list XLINE_XMNR2 $N 1   2    1 line_vb  line_vb  line_rb] \
+      [list XLINE_XMNR1 $N 1   2    1 line_rb  line_rb  vss] \
+      [list XLINE_XMND  $N 1   2    1 line_sx  line_sx  vss] \
+      [list XLINE_XMNG  $N 1   2    1 line_cg  line_vb  line_sx] \
+      [list XLINE_XMNU  $N 1   2    2 line_su  line_sx  vss] \
+      [list XLINE_XMNDT $N 1   2    3 line_sd  line_rb  vss] \
+      [list XLINE_XMNDD $N 1   0.5  1 line_sd  line_sd  vss] \
+      [list XLINE_XMNDO $N 1   0.5 11 aid      line_sd  vss] \
+      [list XLIM_XMLC   $N 0.5 5.7  1 lim_lz   sense    lim_lm] \
+      [list XLIM_XMLD   $N 0.5 22.7 1 lim_lm   sense    vss] ]]] \
+  [list \
+    [list vdd [list \
+      [list XLINE_XMPR  $P 0.5 20   1 line_vb  ib_ea    vdd] \
+      [list XLINE_XMPG  $P 2   2    1 line_cg  line_cg  vdd] \
+      [list XLINE_XMPUT $P 0.5 6.7  1 line_su  ib_ea    vdd] \
+      [list XLINE_XMPU  $P 1   0.5  1 line_su  line_su  vdd] \
+      [list XLINE_XMPUO $P 1   0.5 11 aid      line_su  vdd] \
+      [list XLINE_XMPD  $P 2   2    2 line_sd  line_cg  vdd] \
+      [list XLIM_XMLR   $P 1.2 4    1 lim_lz   ib_ea    vdd] \
+      [list XLIM_XMLO   $P 5   1    2 aid      lim_lz   vdd] ]]] \
 ]
 
 # MIM block at the bottom, rows above it, pass array on top
@@ -521,11 +539,13 @@ set spines {
     vdd 1.0  vss 0.5  gate 1.0  sense 0.5  adapt 0.3  ib_ea 0.3  ib_buf 0.3
     fb 0.3  vref 0.3  n1 0.5  bin 0.3  tail 0.3  ea_f1 0.3  ea_f2 0.3
     ea_nf 0.3  ea_vnc 0.3  ea_vpl 0.3  ea_vpc 0.3  ea_ns 0.3  ea_t1 0.3
-    ea_c1 0.3  ea_p1 0.3  ea_p2 0.3  ea_dm 0.3  buf_drain 0.3  buf_ns 0.3
-    buf_na 0.3  buf_nc 0.3  buf_share 0.3  dd 0.3  aid 0.3
+    ea_c1 0.3  ea_p1 0.3  ea_p2 0.3  buf_drain 0.3  buf_ns 0.3
+    buf_na 0.3  buf_nc 0.3  buf_share 0.3  aid 0.3
     edge_x 0.3  edge_nf 0.3  edge_vb 0.3  edge_vb2 0.3  edge_yf 0.3  edge_q 0.3
     edge_z 0.3  edge_w 0.3  edge_ro 0.3  edge_zf 0.3  edge_g 0.3  edge_h 0.3
     edge_gt 0.3  edge_da 0.3  edge_db 0.3  edge_pa 0.3  edge_pb 0.3  edge_fo 0.3
+    line_vb 0.3  line_rb 0.3  line_sx 0.3  line_cg 0.3  line_su 0.3  line_sd 0.3
+    lim_lz 0.3  lim_lm 0.3
 }
 set mx0 [expr {4.0 + $mim_pitch / 2.0}]
 set mx3 [expr {$mx0 + 3 * $mim_pitch}]
@@ -556,7 +576,7 @@ set ysense [lindex [lsort -real $pass(sense)] end]
 set yvdd [expr {[lindex $pass(rows) end] + 2.5}]
 
 # -----------------------------------------------------------------------------
-# Miller capacitor, 8 units, n1 on the top plates, and the slew-aid MIM
+# Miller capacitor, 8 units, n1 on the top plates, and the transient path's MIMs
 # -----------------------------------------------------------------------------
 
 set my0 [expr {$mim_y0 + $mim_pitch / 2.0}]
@@ -597,18 +617,31 @@ pin vout metal6 $vx [expr {$pass(ybot) + 0.5}]
 rect metal6 [expr {$pass(xvdd) - 3.0}] $pass(ybot) [expr {$pass(xvdd) + 3.0}] $pass(ytop)
 pin vdd metal6 $pass(xvdd) [expr {$pass(ytop) - 0.5}]
 
-# slew-aid MIM under the spines: its bottom plate meets the vdd spine, its
-# top plate reaches the dd spine beyond the plate's edge
-set dcx [expr {$sx(vdd) + 12.0}]
+# supply-edge aid's MIM under the spines: its bottom plate meets the vdd
+# spine, its top plate reaches the line_sx spine beyond the plate's edge
+set dcx [expr {$sx(vdd) + 6.0}]
 set dcy [expr {$my0 + $mim_pitch}]
-mim XEA_XCD 26 $dcx $dcy
-rect via4 [expr {$sx(vdd) - 0.9}] [expr {$dcy - 10.0}] [expr {$sx(vdd) + 0.9}] [expr {$dcy + 10.0}]
-set ydd $dcy
-rect metal6 [expr {$dcx + 10.0}] [expr {$ydd - 3.0}] [expr {$sx(dd) + 2.0}] [expr {$ydd + 3.0}]
-rect metal5 [expr {$sx(dd) - 2.0}] [expr {$ydd - 2.0}] [expr {$sx(dd) + 2.0}] [expr {$ydd + 2.0}]
-rect via5 [expr {$sx(dd) - 1.6}] [expr {$ydd - 1.6}] [expr {$sx(dd) + 1.6}] [expr {$ydd + 1.6}]
-rect via4 [expr {$sx(dd) - 0.2}] [expr {$ydd - 1.9}] [expr {$sx(dd) + 0.2}] [expr {$ydd + 1.9}]
-rect metal4 [expr {$sx(dd) - 0.3}] [expr {$ydd - 2.0}] [expr {$sx(dd) + 0.3}] [expr {$ydd + 2.0}]
+mim XLINE_XCD 18 $dcx $dcy
+rect via4 [expr {$sx(vdd) - 0.9}] [expr {$dcy - 7.0}] [expr {$sx(vdd) + 0.9}] [expr {$dcy + 7.0}]
+set ysx $dcy
+rect metal6 [expr {$dcx + 4.0}] [expr {$ysx - 3.0}] [expr {$sx(line_sx) + 2.0}] [expr {$ysx + 3.0}]
+rect metal5 [expr {$sx(line_sx) - 2.0}] [expr {$ysx - 2.0}] [expr {$sx(line_sx) + 2.0}] [expr {$ysx + 2.0}]
+rect via5 [expr {$sx(line_sx) - 1.6}] [expr {$ysx - 1.6}] [expr {$sx(line_sx) + 1.6}] [expr {$ysx + 1.6}]
+rect via4 [expr {$sx(line_sx) - 0.2}] [expr {$ysx - 1.9}] [expr {$sx(line_sx) + 0.2}] [expr {$ysx + 1.9}]
+rect metal4 [expr {$sx(line_sx) - 0.3}] [expr {$ysx - 2.0}] [expr {$sx(line_sx) + 0.3}] [expr {$ysx + 2.0}]
+
+# current limit's MIM likewise, its bottom plate on the aid spine and its top
+# plate on the lim_lz spine
+set lcx [expr {$sx(aid) + 6.0}]
+set lcy [expr {$my0 + 6.0}]
+mim XLIM_XCL 18 $lcx $lcy
+rect via4 [expr {$sx(aid) - 0.2}] [expr {$lcy - 7.0}] [expr {$sx(aid) + 0.2}] [expr {$lcy + 7.0}]
+set ylz $lcy
+rect metal6 [expr {$lcx + 4.0}] [expr {$ylz - 3.0}] [expr {$sx(lim_lz) + 2.0}] [expr {$ylz + 3.0}]
+rect metal5 [expr {$sx(lim_lz) - 2.0}] [expr {$ylz - 2.0}] [expr {$sx(lim_lz) + 2.0}] [expr {$ylz + 2.0}]
+rect via5 [expr {$sx(lim_lz) - 1.6}] [expr {$ylz - 1.6}] [expr {$sx(lim_lz) + 1.6}] [expr {$ylz + 1.6}]
+rect via4 [expr {$sx(lim_lz) - 0.2}] [expr {$ylz - 1.9}] [expr {$sx(lim_lz) + 0.2}] [expr {$ylz + 1.9}]
+rect metal4 [expr {$sx(lim_lz) - 0.3}] [expr {$ylz - 2.0}] [expr {$sx(lim_lz) + 0.3}] [expr {$ylz + 2.0}]
 
 # load-edge detector MIMs in a row below the Miller block: their bottom plates
 # join the Miller bottom plates (vout) on metal5 between the rows, their top
@@ -633,18 +666,20 @@ foreach {net half} $spines {
     set hi {}
     if {[lsearch $ports $net] >= 0} {set lo $ypin}
     switch $net {
-        vdd   {set lo [expr {$dcy - 10.0}]; set hi $yvdd}
+        vdd   {set lo [expr {$dcy - 7.0}]; set hi $yvdd}
         gate  {set hi $ygate}
         sense {set hi $ysense}
         n1    {set lo $yn1}
-        dd    {set lo $ydd}
+        line_sx {set lo $ysx}
+        lim_lz {set lo $ylz}
+        aid    {set lo [expr {$lcy - 7.0}]}
         edge_x {set lo $yx}
     }
     spine $net $sx($net) $lo $hi $half
 }
 foreach net $ports { pin $net metal4 $sx($net) $ypin }
 pin gate metal4 $sx(gate) $ygate
-pin dd metal4 $sx(dd) $ydd
+pin line_sx metal4 $sx(line_sx) $ysx
 pin edge_x metal4 $sx(edge_x) $yx
 
 # -----------------------------------------------------------------------------
