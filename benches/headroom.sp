@@ -51,7 +51,7 @@ foreach run 1 2
     alterparam fbin=0.65
   end
   reset
-  tran 50n 200u
+  tran 250n 200u
 
   let n1end = -999
   let n1mid = -999
