@@ -32,7 +32,7 @@ foreach r 12k 60
     alterparam rload=$r
     alterparam vrefpre=$pre
     reset
-    tran 20n 100u
+    tran 100n 100u
     wrdata startup_{$r}_{$pre}.txt v(vout)
 
     let vfin = -999
