@@ -37,7 +37,7 @@ XMDIV   ib_div ib_div vdd    vdd    sg13_hv_pmos w=10u l=4u ng=1 ad=4p as=4p pd=
 * load the buffer input as in the loop, and with n1 held apart at the level
 * through its own 1 kOhm, so the step reaches the follower unfiltered.
 Vbin    bin_l  0      dc 1 ac 1
-Vstep   bin_s  bin_l  dc 0 pulse(0 10m 1u 1n 1n 1 2)
+Vstep   bin_s  bin_l  dc 0 pulse(0 10m 0.5u 1n 1n 1 2)
 Rbin    bin_s  bin    1k
 Rjoin   n1     bin    1
 Rhold   n1     bin_l  1g
@@ -103,17 +103,17 @@ while $point lt 2
       alter Rjoin = 1g
       alter Rhold = 1k
     end
-    tran 0.2n 3u 0 0.5n
+    tran 0.2n 2.5u 0 0.5n
     let icore = -1
     let ipass = -1
     let peak = -1
     let before = -1
     let after = -1
-    meas tran icore avg i(Vcm) from=0.5u to=1u
-    meas tran ipass avg i(Vout) from=0.5u to=1u
-    meas tran before avg v(xcore.gate) from=0.5u to=1u
-    meas tran after avg v(xcore.gate) from=2.5u to=3u
-    meas tran peak max v(xcore.gate) from=1u to=3u
+    meas tran icore avg i(Vcm) from=0 to=0.5u
+    meas tran ipass avg i(Vout) from=0 to=0.5u
+    meas tran before avg v(xcore.gate) from=0 to=0.5u
+    meas tran after avg v(xcore.gate) from=2u to=2.5u
+    meas tran peak max v(xcore.gate) from=0.5u to=2.5u
     let bw = $bw_mhz
     if (icore lt 0) or (bw lt 0) or (ipass lt 0) or (peak lt 0) or (before lt 0) or (after lt 0)
       echo "error: a measure failed"
