@@ -61,10 +61,64 @@ let peak = prel1
 if prel0 gt peak
   let peak = prel0
 end
+* settling after the release to 0.1 mA (edge ends at 141 us): the final
+* level from the last 10 us, a band of 2 %, and the excursions beyond it
+let vf = -999
+meas tran vf avg v(vout) from=190u to=200u
+let tp = -999
+meas tran tp when v(vout)=prel0 from=140u to=200u
+if vf lt -900 or tp lt -900
+  echo "ERROR: the settling after the release was not measured"
+  quit 1
+end
+let band = 0.02*vf
+let over = 0
+if prel0 gt vf + band
+  let over = 1
+end
+let vmin = -999
+let tmin = -999
+meas tran vmin min v(vout) from=$&tp to=200u
+meas tran tmin when v(vout)=vmin from=$&tp to=200u
+if vmin lt -900 or tmin lt -900
+  echo "ERROR: the lowest level after the release peak was not measured"
+  quit 1
+end
+if vmin lt vf - band
+  let over = 2
+  let vmax = -999
+  meas tran vmax max v(vout) from=$&tmin to=200u
+  if vmax gt vf + band
+    let over = 3
+  end
+end
+
+* last time vout left the band, from the end of the edge
+let vhi = vf + band
+let vlo = vf - band
+let thi = 141u
+let tlo = 141u
+meas tran thi when v(vout)=vhi cross=last from=141u to=200u
+meas tran tlo when v(vout)=vlo cross=last from=141u to=200u
+if thi lt 141u
+  let thi = 141u
+end
+if tlo lt 141u
+  let tlo = 141u
+end
+let tset = thi
+if tlo gt tset
+  let tset = tlo
+end
+let tsetus = (tset - 141u)*1e6
+echo "release to 0.1 mA: final $&vf V, lowest $&vmin V, $&over excursions beyond 2 %, settled $&tsetus us after the edge"
+
 echo "undershoot_mv = $&under"
 echo "release_peak_v = $&peak"
 echo "release_1ma_peak_v = $&prel1"
 echo "release_0p1ma_peak_v = $&prel0"
+echo "release_settling_us = $&tsetus"
+echo "release_overshoots = $&over"
 .endc
 
 .end

@@ -679,6 +679,7 @@ foreach {net half} $spines {
 }
 foreach net $ports { pin $net metal4 $sx($net) $ypin }
 pin gate metal4 $sx(gate) $ygate
+pin sense metal4 $sx(sense) $ysense
 pin line_sx metal4 $sx(line_sx) $ysx
 pin edge_x metal4 $sx(edge_x) $yx
 
