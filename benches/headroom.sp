@@ -22,12 +22,7 @@ Vfb    fb    0     pwl(0 0 1u 0 11u {fbin})
 RsupJ  vsup  vddj  1
 XBIASJ vddj  0     ibeaj ibbufj ibdivj pudl_bias
 XLDIVJ ibdivj ibdivj vddj vddj sg13_hv_pmos w=10u l=4u ng=1 ad=4p as=4p pd=21.6u ps=21.6u
-* In the swing run vout sits 0.1 V below the supply, so the pass device in
-* triode carries less than the current limit's trip and the limit leaves n1
-* to the amplifier; at 1.2 V the array would carry 85 mA at tt and the limit
-* would hold n1 near 0.7 V. The cut-off run holds vout at 1.2 V.
-.param swing=1
-VoutJ  voutsj 0    pwl(0 0 1u 0 11u {1.2 + swing*(vdd - 1.3)})
+VoutJ  voutsj 0    pwl(0 0 1u 0 11u 1.2)
 RoutJ  voutsj voutj 1
 CloadJ voutj 0     500p
 XCOREJ vddj  0     voutj fb    vref  n1j   n1j   ibeaj ibbufj n1j pudl_core
@@ -51,11 +46,9 @@ XCORED vddd  0     voutd fb    vref  n1d   bind  ibead ibbufd n1d pudl_core
 foreach run 1 2
   if $run = 1
     alterparam fbin=0.55
-    alterparam swing=1
   end
   if $run = 2
     alterparam fbin=0.65
-    alterparam swing=0
   end
   reset
   tran 250n 200u

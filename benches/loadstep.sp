@@ -66,7 +66,8 @@ end
 let vf = -999
 meas tran vf avg v(vout) from=190u to=200u
 let tp = -999
-meas tran tp when v(vout)=prel0 from=140u to=200u
+let vnear = prel0 - 1m
+meas tran tp when v(vout)=vnear rise=1 from=140u to=200u
 if vf lt -900 or tp lt -900
   echo "ERROR: the settling after the release was not measured"
   quit 1

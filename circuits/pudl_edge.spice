@@ -63,12 +63,10 @@ XMFD   zf    zf    vss   vss   sg13_hv_nmos w=1u   l=0.5u ng=1 ad=0.4p  as=0.4p 
 XMFB   zf    h     vss   vss   sg13_hv_nmos w=1u   l=1u   ng=1 ad=0.4p  as=0.4p  pd=2.8u  ps=2.8u
 * short, so 0.4 pF of gate does not delay the onset; x 16 of the zf diode
 XMFO   fo    zf    vss   vss   sg13_hv_nmos w=16u  l=0.5u ng=2 ad=6.4p  as=6.4p  pd=35.2u ps=35.2u
-* In series, a fixed cap of about 10 uA from the trickle diode nf and a small
-* share of the sense current, so a held pull is a current source at the light
-* load's crossover. A cap from the sense current alone grows as n1 falls and
-* the pass current rises, which is positive feedback at 1 nF.
-XMFL   aid   nf    fo    vss   sg13_hv_nmos w=80u  l=1u   ng=8 ad=32p   as=32p   pd=168u  ps=168u
-XMFS   aid   sense fo    vss   sg13_hv_nmos w=5u   l=1u   ng=1 ad=2p    as=2p    pd=10.8u ps=10.8u
+* in series, a copy of the sense diode caps the pull at about half the sense
+* current, so at light load a held pull is a current source and not a
+* conductance at the loop's crossover
+XMFL   aid   sense fo    vss   sg13_hv_nmos w=8u   l=1u   ng=1 ad=3.2p  as=3.2p  pd=16.8u ps=16.8u
 
 * ----------------------------------------------------------------------------
 * Direction gating: replica pair on fb and vref

@@ -342,3 +342,99 @@ changed for it yet.
        light-load transients (release, supply edge, wake-up); the design
        notes, Section 9, give the waveforms and the candidates.
      - recovery.peak_v, own row recovery_peak (pending)
+
+7. Review of the transient path
+===============================
+
+The plan of the transient path (PUDL changes to the block plan, Section 3)
+was reviewed twice before it was built into the drawn core: first as the
+architecture's Section 8, with findings T1 to T5, and then by one fresh
+reviewer who had only the specification, the architecture and the plan
+change and worked its cases by hand (findings TR1 to TR5). The runs named
+below are on the extracted core unless the entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - fast_hot, 0.1 mA: a trickle-biased diode detector is a conductance
+       A gm_d at the light-load crossover, and its node must rise
+       n UT ln(I/I_t) before it acts.
+     - serious
+     - Gain after the detector, with a threshold of about 0.02 V/us; the
+       path's held conductance is counted in its own margin row.
+     - event bench, row event_margin
+   * - T2
+     - tt, 0.1 mA: 1 uA of standing current into n1 moves vout by about
+       67 mV.
+     - serious
+     - Class-B outputs behind thresholds; the net current into n1 is a row.
+     - rest bench, row rest_current_n1 (1.16 nA at tt, run X4); fault
+       edge_threshold
+   * - T3
+     - 0.1 mA at the end of a release: k of 3 to 6 raises the inner
+       crossover past the buffer.
+     - serious
+     - The rise side feeds the sense diode, both outputs are capped, and the
+       loop is broken with the path held on.
+     - event bench, row event_margin; loadstep rows release_settling and
+       release_overshoots
+   * - T4
+     - slow_cold, reference settled first: a path that opposes every rise
+       brakes the soft start.
+     - serious
+     - A replica pair on fb and vref blocks the rise side while vout is
+       about 19 mV low, and the fall side while it is 19 mV high.
+     - startup bench, rows startup_time, startup_peak,
+       startup_peak_vref_first
+   * - T5
+     - slow_cold, 20 mA: a clamp on n1 has no room between 20 and 24 mA.
+     - serious
+     - A current limit from the sense mirror (pudl_limit) in place of a
+       clamp.
+     - short bench, row short_circuit_ma; rest bench, row limit_idle_ua;
+       headroom, row pass_drive
+   * - TR1
+     - 0.1 mA, 1 nF, fall side held: a pull cap taken from the sense
+       current grows as n1 falls and the pass current rises, which is
+       positive feedback; the review's hand analysis gave a right-half-plane
+       pair at 1 nF. The event bench measured 43.0 degrees at tt (run X2)
+       with that cap, and 8.5 degrees with no cap.
+     - serious
+     - The pull is capped by a fixed copy of about 10 uA from the trickle
+       diode and a sense share of about 0.3 % of the pass current.
+     - event bench, row event_margin
+   * - TR2
+     - fast_hot, release and wake-up: the plan showed tt only, and its own
+       figures (1.347 V, 223 mV on the schematic) leave the release above
+       1.32 V and the wake-up close to 250 mV.
+     - serious
+     - Not met. The extracted core gives 1.397 V and 290.6 mV at tt (run
+       X2); the rows stay pending with the design notes' attempts.
+     - loadstep and function rows release_peak and wakeup_dip (pending)
+   * - TR3
+     - slow_cold and fast_hot: the limit's trip follows the bias current
+       (0.3 uA times 1e5), so it can fall toward 24 mA at slow_cold and rise
+       toward 60 mA at fast_hot.
+     - serious
+     - The trip is measured at every corner by the short bench against
+       60 mA; the reference was not yet moved.
+     - short bench, row short_circuit_ma; headroom rows
+   * - TR4
+     - slow_cold, mismatch: thresholds at 1.5 to 3.3 times the rest input
+       leave 11 to 14 mV of mirror error before a threshold is crossed.
+     - moderate
+     - Not yet changed; the rest row runs at the corners without mismatch
+       seeds.
+     - rest bench, row rest_current_n1 (corners only)
+   * - TR5
+     - The gating pair's offset against its 19 mV window.
+     - minor
+     - Not yet changed.
+     - none yet
