@@ -63,10 +63,12 @@ XMFD   zf    zf    vss   vss   sg13_hv_nmos w=1u   l=0.5u ng=1 ad=0.4p  as=0.4p 
 XMFB   zf    h     vss   vss   sg13_hv_nmos w=1u   l=1u   ng=1 ad=0.4p  as=0.4p  pd=2.8u  ps=2.8u
 * short, so 0.4 pF of gate does not delay the onset; x 16 of the zf diode
 XMFO   fo    zf    vss   vss   sg13_hv_nmos w=16u  l=0.5u ng=2 ad=6.4p  as=6.4p  pd=35.2u ps=35.2u
-* in series, a copy of the sense diode caps the pull at about half the sense
-* current, so at light load a held pull is a current source and not a
-* conductance at the loop's crossover
-XMFL   aid   sense fo    vss   sg13_hv_nmos w=8u   l=1u   ng=1 ad=3.2p  as=3.2p  pd=16.8u ps=16.8u
+* in series, a fixed cap of about 0.5 uA from the trickle diode nf: a held
+* pull is then a current source at the light load's crossover. A cap that
+* follows the sense current grows as n1 falls and the pass current rises,
+* which cost 15 degrees at 1 nF; one of 2 uA left the held pull below its
+* knee, a conductance, for the same loss.
+XMFL   aid   nf    fo    vss   sg13_hv_nmos w=4u   l=1u   ng=1 ad=1.6p  as=1.6p  pd=8.8u  ps=8.8u
 
 * ----------------------------------------------------------------------------
 * Direction gating: replica pair on fb and vref

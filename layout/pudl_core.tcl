@@ -468,7 +468,7 @@ set rows [list \
       [list XEDGE_XMFD $N 1    0.5 1 edge_zf  edge_zf  vss] \
       [list XEDGE_XMFB $N 1    1   1 edge_zf  edge_h   vss] \
       [list XEDGE_XMFO $N 8    0.5 2 edge_fo  edge_zf  vss] \
-      [list XEDGE_XMFL $N 8    1   1 aid      sense    edge_fo] \
+      [list XEDGE_XMFL $N 4    1   1 aid      edge_nf  edge_fo] \
       [list XEDGE_XMDA $N 1    4   1 edge_da  edge_da  vss] \
       [list XEDGE_XMDB $N 1    4   1 edge_db  edge_db  vss] \
       [list XEDGE_XMAN $N 1    4   1 edge_pa  edge_da  vss] \

@@ -184,7 +184,7 @@ Bload  vout  0  i = {{iload-0.1m}} * tanh(v(vout) / 0.1)
 * series voltage probe and shunt current probe, both zero at DC
 Vz     bin   n1  dc 0 ac 0
 Iz     0     n1  dc 0 ac 0
-X1 vdd 0 vout vref trim0 trim1 trim2 trim3 n1 bin pudl_open
+X1 vdd 0 vout vref trim0 trim1 trim2 trim3 n1 bin n1 pudl_open
 .nodeset v(vout)=1.2
 {extra}
 .control
