@@ -38,7 +38,7 @@ let worst = 0
 foreach r 12k 60
   alterparam rload=$r
   reset
-  tran 50n 300u
+  tran 30n 300u
 
   * start, hold end and return end of each sag, in us
   compose tsag  values 50  102 148 200 246
