@@ -25,7 +25,7 @@ X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
 .save v(vout)
 
 .control
-tran 25n 200u
+tran 15n 200u
 set wr_singlescale
 set wr_vecnames
 wrdata loadstep.txt v(vout)
