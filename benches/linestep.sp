@@ -22,7 +22,7 @@ X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
 .save v(vout)
 
 .control
-tran 15n 100u
+tran 25n 100u
 
 let vbefore = -999
 let vup     = -999
