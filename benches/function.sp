@@ -29,7 +29,7 @@ let dipworst = 0
 foreach pre 0 1
   alterparam vrefpre=$pre
   reset
-  tran 20n 130u
+  tran 30n 130u
 
   * light plateau 65 to 70 us, heavy plateau 125 to 130 us
   let lmax = -999
