@@ -20,7 +20,7 @@ X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
 .save v(vout) i(vsup)
 
 .control
-tran 20n 80u
+tran 100n 80u
 
 let isup  = -999
 let vavg  = -999
