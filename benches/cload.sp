@@ -31,7 +31,9 @@ Iz     0     n1  dc 0 ac 0
 
 X1 vdd 0 vout vref trim0 trim1 trim2 trim3 n1 bin n1 pudl_open
 
-.nodeset v(vout)=1.2
+* the limit and supply-edge aid branch nodes rest at vdd; started at 0 V the
+* solver can miss the -40 C operating point
+.nodeset v(vout)=1.2 v(x1.xcore.xlim.lz)={vdd} v(x1.xcore.xline.su)={vdd}
 
 .control
 set wr_singlescale

@@ -17,7 +17,9 @@ Iload  vout  0  pwl(0 0.9m 20u 0.9m 21u 19.9m 60u 19.9m 61u 0.9m 100u 0.9m 101u 
 
 X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
 
-.nodeset v(vout)=1.2
+* the limit and supply-edge aid branch nodes rest at vdd; started at 0 V the
+* solver can miss the -40 C operating point
+.nodeset v(vout)=1.2 v(x1.xopen.xcore.xlim.lz)={vdd} v(x1.xopen.xcore.xline.su)={vdd}
 
 .option method=gear
 .save v(vout)

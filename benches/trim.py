@@ -155,7 +155,9 @@ Iload  vout  0  %(load)g
 X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
 """
 
-READING_STARTS = [".nodeset v(vout)=1.2"]
+# the limit and supply-edge aid branch nodes rest at vdd
+READING_STARTS = [".nodeset v(vout)=1.2", ".nodeset v(x1.xopen.xcore.xlim.lz)={vdd}",
+                  ".nodeset v(x1.xopen.xcore.xline.su)={vdd}"]
 
 READING = """
 .control
