@@ -11,8 +11,14 @@
 * 1/1000 of the sense current (1/100000 of the pass current)
 XMLC   lz    sense lm    vss   sg13_hv_nmos w=0.5u l=5.7u  ng=1 ad=0.2p  as=0.2p  pd=2.6u  ps=2.6u
 XMLD   lm    sense vss   vss   sg13_hv_nmos w=0.5u l=22.7u ng=1 ad=0.2p  as=0.2p  pd=2.6u  ps=2.6u
-* 0.3 uA from the 4u/4u bias diode sets the limit near 30 mA
-XMLR   lz    ib    vdd   vdd   sg13_hv_pmos w=1.2u l=4u    ng=1 ad=0.48p as=0.48p pd=4.0u  ps=4.0u
+* 0.1 uA from the 4u/4u bias diode; with the floor below the limit sits near
+* 48 mA at tt and fast_hot in a short
+XMLR   lz    ib    vdd   vdd   sg13_hv_pmos w=0.4u l=4u    ng=1 ad=0.16p as=0.16p pd=2.4u  ps=2.4u
+* The floor, two long devices with their gates at vss, keeps the limit above
+* the load while the bias is still settling in an operating-point search;
+* without it the search can clamp the pass device and drag vout below ground.
+XMLF1  lf    vss   vdd   vdd   sg13_hv_pmos w=0.5u l=40u   ng=1 ad=0.2p  as=0.2p  pd=2.6u  ps=2.6u
+XMLF2  lz    vss   lf    vdd   sg13_hv_pmos w=0.5u l=40u   ng=1 ad=0.2p  as=0.2p  pd=2.6u  ps=2.6u
 
 * ----------------------------------------------------------------------------
 * Class B output into aid
