@@ -24,7 +24,7 @@ X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
 
 * the limit and supply-edge aid branch nodes rest at vdd; started at 0 V the
 * solver can miss the -40 C operating point
-.nodeset v(vout)=1.2 v(x1.xopen.xcore.xlim.lz)={vdd} v(x1.xopen.xcore.xline.su)={vdd}
+.nodeset v(vout)=1.2 v(x1.xopen.xcore.lim_lz)={vdd} v(x1.xopen.xcore.line_su)={vdd}
 
 .control
 set wr_singlescale

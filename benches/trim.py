@@ -156,8 +156,8 @@ X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
 """
 
 # the limit and supply-edge aid branch nodes rest at vdd
-READING_STARTS = [".nodeset v(vout)=1.2", ".nodeset v(x1.xopen.xcore.xlim.lz)={vdd}",
-                  ".nodeset v(x1.xopen.xcore.xline.su)={vdd}"]
+READING_STARTS = [".nodeset v(vout)=1.2", ".nodeset v(x1.xopen.xcore.lim_lz)={vdd}",
+                  ".nodeset v(x1.xopen.xcore.line_su)={vdd}"]
 
 READING = """
 .control

@@ -19,7 +19,7 @@ XPASS  vdd gate vout sense                                 pudl_pass
 * Transient path into aid
 * ----------------------------------------------------------------------------
 XEDGE  vdd vss vout fb vref aid sense ib_ea share edge_x  pudl_edge
-XLINE  vdd vss aid ib_ea                                   pudl_lineaid
-XLIM   vdd vss aid sense ib_ea                             pudl_limit
+XLINE  vdd vss aid ib_ea line_su                           pudl_lineaid
+XLIM   vdd vss aid sense ib_ea lim_lz                      pudl_limit
 
 .ends pudl_core

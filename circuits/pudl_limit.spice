@@ -2,7 +2,7 @@
 * pudl_limit.spice  Pass current limit from the sense mirror
 * ============================================================================
 
-.subckt pudl_limit vdd vss aid sense ib
+.subckt pudl_limit vdd vss aid sense ib lz
 
 * ----------------------------------------------------------------------------
 * Sense copy against the reference, one branch
@@ -13,7 +13,7 @@ XMLC   lz    sense lm    vss   sg13_hv_nmos w=0.5u l=5.7u  ng=1 ad=0.2p  as=0.2p
 XMLD   lm    sense vss   vss   sg13_hv_nmos w=0.5u l=22.7u ng=1 ad=0.2p  as=0.2p  pd=2.6u  ps=2.6u
 * 0.1 uA from the 4u/4u bias diode; with the floor below the limit sits near
 * 48 mA at tt and fast_hot in a short
-XMLR   lz    ib    vdd   vdd   sg13_hv_pmos w=0.4u l=4u    ng=1 ad=0.16p as=0.16p pd=2.4u  ps=2.4u
+XMLR   lz    ib    vdd   vdd   sg13_hv_pmos w=0.5u l=5u    ng=1 ad=0.2p  as=0.2p  pd=2.6u  ps=2.6u
 * The floor, two long devices with their gates at vss, keeps the limit above
 * the load while the bias is still settling in an operating-point search;
 * without it the search can clamp the pass device and drag vout below ground.

@@ -2,7 +2,7 @@
 * pudl_lineaid.spice  Supply-edge aid moving n1 with vdd
 * ============================================================================
 
-.subckt pudl_lineaid vdd vss aid ib
+.subckt pudl_lineaid vdd vss aid ib su
 
 * ----------------------------------------------------------------------------
 * Trickle reference, 25 nA

@@ -516,7 +516,9 @@ set rows [list \
       [list XLINE_XMPU  $P 1   0.5  1 line_su  line_su  vdd] \
       [list XLINE_XMPUO $P 1   0.5 11 aid      line_su  vdd] \
       [list XLINE_XMPD  $P 2   2    2 line_sd  line_cg  vdd] \
-      [list XLIM_XMLR   $P 1.2 4    1 lim_lz   ib_ea    vdd] \
+      [list XLIM_XMLR   $P 0.5 5    1 lim_lz   ib_ea    vdd] \
+      [list XLIM_XMLF1  $P 0.5 40   1 lim_lf   vss      vdd] \
+      [list XLIM_XMLF2  $P 0.5 40   1 lim_lz   vss      lim_lf] \
       [list XLIM_XMLO   $P 5   1    2 aid      lim_lz   vdd] ]]] \
 ]
 
@@ -545,7 +547,7 @@ set spines {
     edge_z 0.3  edge_w 0.3  edge_ro 0.3  edge_zf 0.3  edge_g 0.3  edge_h 0.3
     edge_gt 0.3  edge_da 0.3  edge_db 0.3  edge_pa 0.3  edge_pb 0.3  edge_fo 0.3
     line_vb 0.3  line_rb 0.3  line_sx 0.3  line_cg 0.3  line_su 0.3  line_sd 0.3
-    lim_lz 0.3  lim_lm 0.3
+    lim_lz 0.3  lim_lm 0.3  lim_lf 0.3
 }
 set mx0 [expr {4.0 + $mim_pitch / 2.0}]
 set mx3 [expr {$mx0 + 3 * $mim_pitch}]
@@ -675,12 +677,14 @@ foreach {net half} $spines {
         aid    {set lo [expr {$lcy - 7.0}]}
         edge_x {set lo $yx}
     }
-    spine $net $sx($net) $lo $hi $half
+    set span($net) [spine $net $sx($net) $lo $hi $half]
 }
 foreach net $ports { pin $net metal4 $sx($net) $ypin }
 pin gate metal4 $sx(gate) $ygate
 pin sense metal4 $sx(sense) $ysense
 pin line_sx metal4 $sx(line_sx) $ysx
+pin lim_lz metal4 $sx(lim_lz) $ylz
+pin line_su metal4 $sx(line_su) [lindex $span(line_su) 0]
 pin edge_x metal4 $sx(edge_x) $yx
 
 # -----------------------------------------------------------------------------
