@@ -36,7 +36,7 @@ Iz     0     n1    dc 0 ac 0
 
 X1 vdd 0 vout vref trim0 trim1 trim2 trim3 n1 bin aid pudl_open
 
-.nodeset v(vout)=1.2
+.nodeset v(vout)=1.2 v(x1.xcore.lim_lz)={vdd} v(x1.xcore.line_su)={vdd}
 
 .control.control
 let worst = 999

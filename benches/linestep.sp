@@ -16,7 +16,7 @@ Rkeep  vout  0  12k
 
 X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
 
-.nodeset v(vout)=1.2
+.nodeset v(vout)=1.2 v(x1.xopen.xcore.lim_lz)={vdd} v(x1.xopen.xcore.line_su)={vdd}
 .save v(vout)
 
 .control

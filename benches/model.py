@@ -162,6 +162,37 @@ def amplifier_figures(log: str) -> dict:
     return {"tail_floor_a": floor, "tail_share": share, "pull_a": pull, "push_a": push, "gm_a_per_v": gm}
 
 
+def edge_side(rates: list[float], currents: list[float], name: str) -> tuple[float, float, float]:
+    """Threshold rate, gain above it and cap of one side of the load-edge path.
+
+    The cap is the largest current. The gain comes from the first two points
+    that carry more than 5 % of it, or from the point before that and the
+    first one, so a side that caps early still gets the slope of its onset.
+    """
+    cap = max(currents)
+    if cap <= 0:
+        raise BlockError(f"block run {name}: the path puts out no current at any rate")
+    above = [index for index, current in enumerate(currents) if current > 0.05 * cap]
+    first = above[0]
+    pair = (first - 1, first) if first > 0 else (0, 1)
+    (r0, r1), (i0, i1) = [rates[k] for k in pair], [currents[k] for k in pair]
+    if i1 <= i0 or r1 <= r0:
+        raise BlockError(f"block run {name}: the path's current does not rise with the rate")
+    gain = (i1 - i0) / (r1 - r0)
+    # a side that conducts from the first ramp has no threshold to speak of
+    return max(0.0, r1 - i1 / gain), gain, cap
+
+
+def edge_figures(log: str, name: str) -> dict:
+    """Rise and fall currents of the load-edge run, each side positive."""
+    found = {"rise": ([], []), "fall": ([], [])}
+    for index, (direction, rate, _, _) in enumerate(blocks.edge_segments()):
+        current = blocks.figures(name, log, [f"edge_{direction}_{index}_a"])[f"edge_{direction}_{index}_a"]
+        found[direction][0].append(rate)
+        found[direction][1].append(current if direction == "rise" else -current)
+    return found
+
+
 def bias_current(output: str, runs: Runs):
     times, (supply, *sinks) = runs.table(output, 4)
     total = [sum(values) for values in zip(*sinks)]
@@ -306,6 +337,37 @@ def measure_parameters(runs: Runs, kinds: dict[str, str], vdd: float) -> tuple[d
         record({f"fz{index}_hz": beta * tail["gm_a_per_v"][index] / (2 * math.pi * values["cm_f"])},
                f"amplifier_drive and amplifier_ac: beta*gm1/(2*pi*Cm) at {load * 1e3:g} mA, beta = vref/v0 "
                f"({amplifier})")
+
+    # load-edge path: gain and threshold of each side from the heavy share,
+    # where the push is not capped, the push cap at 0.1 and 1 mA of share
+    edge = kind_note(kinds, ("pudl_edge", "pudl_bias"))
+    sides = {}
+    for load in blocks.EDGE_SHARE_LOADS:
+        name = f"edge_rate_{load * 1e3:g}ma".replace(".", "p")
+        log = runs.run(name, blocks.edge_rate(header, netlist, load))
+        with reading(f"block run {name}"):
+            sides[load] = edge_figures(log, name)
+    light, middle, heavy = (sides[load] for load in blocks.EDGE_SHARE_LOADS)
+    with reading("block runs edge_rate"):
+        rise_rate, rise_gain, _ = edge_side(*heavy["rise"], "edge_rate")
+        fall_rate, fall_gain, fall_cap = edge_side(*heavy["fall"], "edge_rate")
+        cap_light, cap_middle = max(light["rise"][1]), max(middle["rise"][1])
+    low, high = blocks.EDGE_SHARE_LOADS[0], blocks.EDGE_SHARE_LOADS[1]
+    record({"edge_rise_rate_v_per_s": rise_rate, "edge_rise_gain_a_s_per_v": rise_gain,
+            "edge_fall_rate_v_per_s": fall_rate, "edge_fall_gain_a_s_per_v": fall_gain,
+            "edge_fall_cap_a": fall_cap},
+           f"edge_rate: vout ramps of 0.05 to 0.5 V/us into the path alone, aid held, share of "
+           f"{blocks.EDGE_SHARE_LOADS[-1] * 1e3:g} mA; onset slope and largest current of each side ({edge})")
+    record({"edge_push_cap0_a": cap_light, "edge_push_share": (cap_middle - cap_light) / (high - low)},
+           f"edge_rate: largest push at {low * 1e3:g} mA of share, and its slope to {high * 1e3:g} mA "
+           f"({edge})")
+    log = runs.run("edge_window", blocks.edge_window(header, netlist))
+    window = blocks.figures("edge_window", log, ["edge_fb_g_v", "edge_fb_h_v"])
+    beta = VREF_V / values["v0_v"]
+    record({"edge_window_low_v": (VREF_V - window["edge_fb_g_v"]) / beta,
+            "edge_window_high_v": (window["edge_fb_h_v"] - VREF_V) / beta},
+           f"edge_window: fb swept about vref, where each side's blocking node crosses half the "
+           f"supply, over beta = vref/v0 ({edge})")
 
     # bias
     bias = kind_note(kinds, ("pudl_bias",))

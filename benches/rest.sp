@@ -25,7 +25,7 @@ Vlim   vdd   vddl  0
 Eaid   aidr  0     n1    0     1
 XLREP  vddl  0     aidr  x1.xcore.sense  x1.ib_ea  pudl_limit
 
-.nodeset v(vout)=1.2
+.nodeset v(vout)=1.2 v(x1.xcore.lim_lz)={vdd} v(x1.xcore.line_su)={vdd}
 .save v(vout) i(vam) i(vlim)
 
 .control

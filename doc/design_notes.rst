@@ -601,3 +601,101 @@ Under the adapt-diode fault the model's undershoot is then 261.2, 256.2 and
 290.6 mV against 253.2, 245.4 and 271.9 mV of the transistors, past the
 250 mV of model_undershoot at every corner (the same command on a patched
 copy).
+
+12. Transient path
+==================
+
+The runs of this section named H are hand runs of a short release and
+wake-up deck (20 mA from 0.1 mA with 1 us edges, then back) on the schematic
+with the pass array merged into one device of the same width, at tt, ff and
+ss with the corner's supply and temperature. Runs named X are ``signoff sim
+signoff/pudl.toml BENCH --corner tt`` on the extracted core of the commit
+named, or the same deck on the core extracted by ``signoff run
+signoff/pudl_core.toml --only lvs,pex``. Without the path the release peaks
+at 1.470, 1.514 and 1.441 V and the wake-up dips 299, 365 and 259 mV at tt,
+ff and ss (run H0).
+
+12.1 Bang-bang gain
+-------------------
+
+The first cut of the load-edge path carried a current gain of about 256 from
+the detector to n1 behind a threshold of 1.25 times the trickle. Its release
+peaked at 1.232 V at tt, but vout then fell to 1.106 V, and at ff the
+regulator oscillated at 20 mA and ran a relaxation cycle of about 3 us at
+0.1 mA (run H1). The threshold, about 0.03 V/us of vout, lay below the
+0.2 V/us at which vout falls at 0.1 mA with the pass device off, so every
+correction fired the opposite side. The gain was cut to 64 (rise) and 32
+(fall), a linear mirror chain with a diode at each node.
+
+12.2 Gating that waits for the error
+------------------------------------
+
+With each side enabled only once vout had left a window of about 19 mV
+around its set point, the replica pair's 40 nA nodes switched after the edge
+had passed, the rise side then drove n1 to the rail and vout fell to 0.93 V
+after the release at tt (run H2). The gating was turned back: a side is
+blocked only while vout is on the side of the set point where its action
+would be wrong (the rise side while vout is low), as the architecture's rule
+for the soft start asks.
+
+12.3 Threshold against rest current
+-----------------------------------
+
+A rate threshold of 0.1 V/us gave 1.430 V and 237 mV at tt (run H3); at
+0.02 V/us the release fell to 1.366 V, but vout sat 17 to 23 mV low at rest
+(run H4), and an ammeter between aid and n1 read 262 nA into n1 at tt. The
+common gate of the fall side rested near the trickle, so its mirror carried
+the threshold's margin away. Its gate was moved about 50 mV lower (a wider
+lower diode in its bias stack), which left 0.06 to 2 nA into n1 at the three
+corners (run H5).
+
+12.4 Slow onset of the fall side
+--------------------------------
+
+A fall output of 32u/1u took about 100 ns to charge its own gate from a
+microamp, and a larger one made the dip worse (259 mV against 243 mV at tt,
+run H6). The output was made 16u/0.5u and its diode 1u/0.5u, for 227, 274
+and 200 mV at tt, ff and ss (run H7). A trickle twice as large moved nothing,
+because the thresholds follow it; three more MIM units (3.8 pF) took 15 to
+25 mV off the release (run H8: 1.347 V at tt).
+
+12.5 Extracted core against the schematic
+-----------------------------------------
+
+On the extracted core the same circuit gave 1.397 V and 290.6 mV at tt (run
+X2, commit 2e33118) against 1.347 V and 223 mV on the schematic. The
+detector and mirror nodes of the path carry 60 to 120 fF of wiring each
+(read from the extracted netlist), against 10 to 30 fF of their devices, and
+at 60 to 120 nA each node then takes about 40 ns to move; the fall side's
+output rose about 40 ns later than on the schematic. A trickle twice as large
+moved the release by 9 mV at tt and the wake-up by 4 mV (run X3, commit
+4616800 with the trickles at 1u/4u), and was not kept.
+
+12.6 Light-load margin with a side held on
+------------------------------------------
+
+With the fall side held at about 4 uA (event bench, 0.1 mA, 1 nF) the margin
+at the buffer input was 8.5 degrees at tt on the extracted core (run X1,
+commit e53a5f6 with the event bench), as the plan's analysis of a conducting detector predicts: a
+diode at the held current is a conductance of I/(n UT), 64 or 32 times that
+at n1, whose zero lies several times above the light-load crossover. A cap
+from a copy of the sense current (about 0.45 uA at 0.1 mA) gave 43.0
+degrees, because that cap grows as n1 falls and the pass current rises (run
+X2, finding TR1). A fixed cap of 10 uA gave 26.9 degrees (run X5, commit
+98dd955), and one of 2 uA 43.3 degrees (run X4), both with the held pull below the cap, a conductance. A
+fixed cap of 0.5 uA, which a held pull reaches, gave 55.9 degrees at 1 nF
+against 58.5 degrees with the path at rest (run X6, commit 4616800 with the
+cap at 4u/1u). The fall side then does little for a wake-up from 0.1 mA (313 mV at
+tt against 304 mV without the path), and wakeup_dip stays pending.
+
+12.7 Current limit in the headroom bench
+----------------------------------------
+
+The headroom bench's swing run drives the joined core with fb 50 mV low and
+vout held at 1.2 V, so the pass array would carry 85 mA at tt. The current
+limit then lifts n1 to 0.71 V (run X5) and amplifier_low_swing misses. With
+vout held 0.1 V below the supply the pass current falls to 13 mA, but the
+sense fingers, whose drains sit about 1 V lower than the array's, stay in
+saturation, so the sense copy still passes the limit's trip and n1 stays at
+0.71 V. The row stands in signoff/pending; a sense copy taken at the array's
+own drain voltage would end both effects.

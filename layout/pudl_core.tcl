@@ -512,7 +512,7 @@ set rows [list \
     [list vdd [list \
       [list XLINE_XMPR  $P 0.5 20   1 line_vb  ib_ea    vdd] \
       [list XLINE_XMPG  $P 2   2    1 line_cg  line_cg  vdd] \
-      [list XLINE_XMPUT $P 0.5 6.7  1 line_su  ib_ea    vdd] \
+      [list XLINE_XMPUT $P 0.5 5.7  1 line_su  ib_ea    vdd] \
       [list XLINE_XMPU  $P 1   0.5  1 line_su  line_su  vdd] \
       [list XLINE_XMPUO $P 1   0.5 11 aid      line_su  vdd] \
       [list XLINE_XMPD  $P 2   2    2 line_sd  line_cg  vdd] \

@@ -31,6 +31,9 @@ module pudl_model #(parameter real STEP_S = 1.0e-10) (
   real tail_floor_a, tail_share, cm_f;
   real iq0_a, kq;
   real von_v, tbias_s, softstart_v_per_s;
+  real edge_rise_rate_v_per_s, edge_rise_gain_a_s_per_v;
+  real edge_fall_rate_v_per_s, edge_fall_gain_a_s_per_v, edge_fall_cap_a;
+  real edge_push_cap0_a, edge_push_share, edge_window_low_v, edge_window_high_v;
 
   bit  loaded = 1'b0;
 
@@ -47,6 +50,7 @@ module pudl_model #(parameter real STEP_S = 1.0e-10) (
   real error_v     = 0.0;
   real i_cmd_a     = 0.0;
   real i_pass_a    = 0.0;
+  real i_edge_a    = 0.0;
   real idd_a       = 0.0;
   bit  reported    = 1'b0;
 
@@ -173,7 +177,10 @@ module pudl_model #(parameter real STEP_S = 1.0e-10) (
               "fz0_hz", "fz1_hz", "fz2_hz", "fz3_hz",
               "buffer_floor_a", "buffer_share", "cgate_f",
               "tail_floor_a", "tail_share", "cm_f",
-              "iq0_a", "kq", "von_v", "tbias_s", "softstart_v_per_s"};
+              "iq0_a", "kq", "von_v", "tbias_s", "softstart_v_per_s",
+              "edge_rise_rate_v_per_s", "edge_rise_gain_a_s_per_v",
+              "edge_fall_rate_v_per_s", "edge_fall_gain_a_s_per_v", "edge_fall_cap_a",
+              "edge_push_cap0_a", "edge_push_share", "edge_window_low_v", "edge_window_high_v"};
 
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "pudl_model: cannot open parameter file '%s'", path);
@@ -220,9 +227,11 @@ module pudl_model #(parameter real STEP_S = 1.0e-10) (
         $fatal(1, "pudl_model: %s line %0d: value '%s' of '%s' is not finite",
                path, line_no, value_text, name);
 
-      // rout_ohm and kq may be zero, a load share may be of either sign (it
+      // rout_ohm, kq and the edge path's threshold rates may be zero, a load
+      // share may be of either sign (it
       // is checked with its floor below), every other figure must be positive
-      if (name == "rout_ohm" || name == "kq") begin
+      if (name == "rout_ohm" || name == "kq" ||
+          name == "edge_rise_rate_v_per_s" || name == "edge_fall_rate_v_per_s") begin
         if (value < 0.0)
           $fatal(1, "pudl_model: %s line %0d: '%s' is %g, must be zero or positive",
                  path, line_no, name, value);
@@ -270,6 +279,15 @@ module pudl_model #(parameter real STEP_S = 1.0e-10) (
     von_v             = given["von_v"];
     tbias_s           = given["tbias_s"];
     softstart_v_per_s = given["softstart_v_per_s"];
+    edge_rise_rate_v_per_s   = given["edge_rise_rate_v_per_s"];
+    edge_rise_gain_a_s_per_v = given["edge_rise_gain_a_s_per_v"];
+    edge_fall_rate_v_per_s   = given["edge_fall_rate_v_per_s"];
+    edge_fall_gain_a_s_per_v = given["edge_fall_gain_a_s_per_v"];
+    edge_fall_cap_a          = given["edge_fall_cap_a"];
+    edge_push_cap0_a         = given["edge_push_cap0_a"];
+    edge_push_share          = given["edge_push_share"];
+    edge_window_low_v        = given["edge_window_low_v"];
+    edge_window_high_v       = given["edge_window_high_v"];
 
     if (!(load0_a < load1_a && load1_a < load2_a && load2_a < load3_a))
       $fatal(1, "pudl_model: %s: load0_a to load3_a must rise", path);
@@ -305,7 +323,7 @@ module pudl_model #(parameter real STEP_S = 1.0e-10) (
   // ---------------------------------------------------------------------------
 
   always @(posedge clk) begin
-    real v_set_v, e_v, de_v, slew_v_per_s, du_v, lag;
+    real v_set_v, e_v, de_v, slew_v_per_s, du_v, lag, rate_v_per_s;
 
     if (!loaded) $fatal(1, "pudl_model: clocked before load_parameters");
     time_s = time_s + STEP_S;
@@ -330,10 +348,12 @@ module pudl_model #(parameter real STEP_S = 1.0e-10) (
       i_pass_a = 0.0;
     end
 
-    // output node
+    // output node, and its rate for the load-edge path
+    rate_v_per_s = vout_v;
     vout_v = vout_v + STEP_S / cload_f * (i_pass_a - iload - vout_v / rdiv_ohm);
     if (vout_v > vdd) vout_v = vdd;
     if (vout_v < 0.0) vout_v = 0.0;
+    rate_v_per_s = (vout_v - rate_v_per_s) / STEP_S;
 
     if (running) begin
       loop_at(i_pass_a);
@@ -355,6 +375,19 @@ module pudl_model #(parameter real STEP_S = 1.0e-10) (
       // rises to turn the pass device off
       slew_v_per_s = clamp(w_z_rad_s * e_v, -sr_ea_v_per_s, sr_ea_v_per_s);
       du_v = de_v + slew_v_per_s * STEP_S;
+
+      // The load-edge path pushes n1 up while vout rises faster than its
+      // threshold, unless vout is below its window, up to a cap that follows
+      // the load; it pulls n1 down while vout falls, unless vout is above its
+      // window, up to a fixed cap. Its current moves n1 through Cm.
+      i_edge_a = 0.0;
+      if (rate_v_per_s > edge_rise_rate_v_per_s && e_v < edge_window_low_v)
+        i_edge_a = -clamp(edge_rise_gain_a_s_per_v * (rate_v_per_s - edge_rise_rate_v_per_s), 0.0,
+                          edge_push_cap0_a + edge_push_share * (i_pass_a - load0_a));
+      if (-rate_v_per_s > edge_fall_rate_v_per_s && e_v > -edge_window_high_v)
+        i_edge_a = clamp(edge_fall_gain_a_s_per_v * (-rate_v_per_s - edge_fall_rate_v_per_s), 0.0,
+                         edge_fall_cap_a);
+      du_v = du_v + i_edge_a / cm_f * STEP_S;
       if (du_v < -sr_buf_v_per_s * STEP_S) du_v = -sr_buf_v_per_s * STEP_S;
 
       // A pass device cannot sink, and with vout at the supply it carries no

@@ -134,7 +134,9 @@ Vrefs  vrefs 0  0.6
 Rkeep  vout  0  12k
 """
 
-STEADY = ".nodeset v(vout)=1.2\n"
+# the limit's and the supply-edge aid's branch nodes rest at vdd; started
+# at 0 V the solver can settle with the limit holding the pass device off
+STEADY = ".nodeset v(vout)=1.2 v(x1.xopen.xcore.lim_lz)={vdd} v(x1.xopen.xcore.line_su)={vdd}\n"
 
 
 def regulator_dc(header, netlist) -> str:
@@ -185,7 +187,7 @@ Bload  vout  0  i = {{iload-0.1m}} * tanh(v(vout) / 0.1)
 Vz     bin   n1  dc 0 ac 0
 Iz     0     n1  dc 0 ac 0
 X1 vdd 0 vout vref trim0 trim1 trim2 trim3 n1 bin n1 pudl_open
-.nodeset v(vout)=1.2
+.nodeset v(vout)=1.2 v(x1.xcore.lim_lz)={{vdd}} v(x1.xcore.line_su)={{vdd}}
 {extra}
 .control
 """ + LOOP_ONE.format(index=index) + ".endc\n", levels=True)
@@ -469,5 +471,100 @@ Vsup   vsup  0  pwl(0 0 1u 0 11u {vdd})
 .control
 tran 10n 60u 0 20n
 wrdata bias_ramp.txt v(vdd) i(vea) i(vbuf) i(vdiv)
+.endc
+""")
+
+
+# vout ramps of the load-edge run, V/s, each 0.4 V long, up then down
+EDGE_RATES   = (0.05e6, 0.1e6, 0.2e6, 0.5e6)
+EDGE_SWING_V = 0.4
+EDGE_HOLD_S  = 2e-6
+# loads whose share-diode current (6/11 of the sense current, 1/100 of the
+# load) sets the push cap, A: two where the cap is reached, one where it is not
+EDGE_SHARE_LOADS = (0.1e-3, 1e-3, 20e-3)
+
+
+def edge_segments() -> list[tuple[str, float, float, float]]:
+    """(direction, rate, start, end) of each ramp of the load-edge run."""
+    segments, t = [], EDGE_HOLD_S
+    for rate in EDGE_RATES:
+        for direction in ("rise", "fall"):
+            length = EDGE_SWING_V / rate
+            segments.append((direction, rate, t, t + length))
+            t += length + EDGE_HOLD_S
+    return segments
+
+
+def edge_rate(header, netlist, load: float) -> str:
+    """Load-edge path alone: vout ramps, aid held near n1's level."""
+    points, level, t = ["0 1.0"], 1.0, 0.0
+    measures = ""
+    for index, (direction, rate, start, end) in enumerate(edge_segments()):
+        level_end = level + (EDGE_SWING_V if direction == "rise" else -EDGE_SWING_V)
+        points += [f"{start:.9g} {level:g}", f"{end:.9g} {level_end:g}"]
+        level = level_end
+        # the last quarter of the ramp, where the detector has settled
+        measures += (f"let i{index} = -999\n"
+                     f"meas tran i{index} avg i(vaid) from={end - (end - start) / 4:.9g} to={end:.9g}\n"
+                     f"echo \"edge_{direction}_{index}_a = $&i{index}\"\n")
+    stop = edge_segments()[-1][3] + EDGE_HOLD_S
+    share = load / 100 * 6 / 11
+    return _deck(f"load-edge path alone, vout ramps, share of {load * 1e3:g} mA", header, netlist, f"""
+Vsup   vsup  0  {{vdd}}
+Rsup   vsup  vdd 1
+Vout   vout  0  pwl({' '.join(points)})
+* fb and vref equal, so neither side is blocked
+Vref   vref  0  0.6
+Vfb    fb    0  0.6
+* aid held at n1's light-load level; the current into it is the path's output
+Vaid   aid   0  1.5
+* the sense diode's level, and the buffer's share diode (XMPD) at the load
+Vsense sense 0  0.8
+XMPD   share share vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4 ad=6.4p as=6.4p pd=38.4u ps=38.4u
+Ishare share 0  {share:.6g}
+""" + bias_feed(ib_ea="ib") + f"""
+* the amplifier's bias diode (XMPB), whose gate the path's trickles copy
+XMPB   ib ib vdd vdd {BIAS_LOADS['ib_ea']}
+XDUT   vdd 0 vout fb vref aid sense ib share x pudl_edge
+
+.control
+tran 2n {stop:.9g}
+{measures}.endc
+""")
+
+
+EDGE_WINDOW_POINTS = 81
+
+
+def edge_window(header, netlist) -> str:
+    """fb swept about vref: where each side's blocking node switches.
+
+    g blocks the rise side and falls as fb rises to vref; h blocks the fall
+    side and rises as fb passes it.
+    """
+    return _deck("load-edge path alone, fb swept about vref", header, netlist, """
+Vsup   vsup  0  {vdd}
+Rsup   vsup  vdd 1
+Vout   vout  0  1.2
+Vref   vref  0  0.6
+Vfb    fb    0  0.6
+Vaid   aid   0  1.5
+Vsense sense 0  0.8
+XMPD   share share vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4 ad=6.4p as=6.4p pd=38.4u ps=38.4u
+Ishare share 0  0.545u
+""" + bias_feed(ib_ea="ib") + f"""
+* the amplifier's bias diode (XMPB), whose gate the path's trickles copy
+XMPB   ib ib vdd vdd {BIAS_LOADS['ib_ea']}
+XDUT   vdd 0 vout fb vref aid sense ib share x pudl_edge
+
+.control
+dc Vfb 0.58 0.62 0.5m
+let half = v(vdd)[0]/2
+let fbg = -999
+let fbh = -999
+meas dc fbg when v(xdut.g)=half fall=1
+meas dc fbh when v(xdut.h)=half rise=1
+echo "edge_fb_g_v = $&fbg"
+echo "edge_fb_h_v = $&fbh"
 .endc
 """)

@@ -17,10 +17,13 @@ NAMES = (
     "tail_floor_a", "tail_share", "cm_f",
     "iq0_a", "kq",
     "von_v", "tbias_s", "softstart_v_per_s",
+    "edge_rise_rate_v_per_s", "edge_rise_gain_a_s_per_v",
+    "edge_fall_rate_v_per_s", "edge_fall_gain_a_s_per_v", "edge_fall_cap_a",
+    "edge_push_cap0_a", "edge_push_share", "edge_window_low_v", "edge_window_high_v",
 )
 
 # the only names that may be zero
-MAY_BE_ZERO = ("rout_ohm", "kq")
+MAY_BE_ZERO = ("rout_ohm", "kq", "edge_rise_rate_v_per_s", "edge_fall_rate_v_per_s")
 
 # A load share is a fitted slope and may come out a little negative where a
 # device carries none; its current, floor plus share at the highest loop
