@@ -13,7 +13,11 @@ Vrefs  vrefs 0  0.6
 * 1 mA, up to 20 mA at 20 us, back to 1 mA at 60 us, up at 100 us, to 0.1 mA at 140 us
 * the digital domain draws 0.1 mA as 12 kOhm, the rest through a sink
 Rkeep  vout  0  12k
-Iload  vout  0  pwl(0 0.9m 20u 0.9m 21u 19.9m 60u 19.9m 61u 0.9m 100u 0.9m 101u 19.9m 140u 19.9m 141u 0)
+* The sink folds back as vout falls to 0 V (half at 55 mV), as a real load
+* does, so no operating point can settle with vout below ground; at 1.2 V it
+* is the ideal sink. Vctl carries the load current in amperes as volts.
+Vctl   ctl   0  pwl(0 0.9m 20u 0.9m 21u 19.9m 60u 19.9m 61u 0.9m 100u 0.9m 101u 19.9m 140u 19.9m 141u 0)
+Bload  vout  0  i = v(ctl) * tanh(v(vout) / 0.1)
 
 X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
 
@@ -68,8 +72,7 @@ end
 let vf = -999
 meas tran vf avg v(vout) from=190u to=200u
 let tp = -999
-let vnear = prel0 - 1m
-meas tran tp when v(vout)=vnear rise=1 from=140u to=200u
+meas tran tp max_at v(vout) from=140u to=200u
 if vf lt -900 or tp lt -900
   echo "ERROR: the settling after the release was not measured"
   quit 1
@@ -82,7 +85,7 @@ end
 let vmin = -999
 let tmin = -999
 meas tran vmin min v(vout) from=$&tp to=200u
-meas tran tmin when v(vout)=vmin from=$&tp to=200u
+meas tran tmin min_at v(vout) from=$&tp to=200u
 if vmin lt -900 or tmin lt -900
   echo "ERROR: the lowest level after the release peak was not measured"
   quit 1

@@ -338,8 +338,8 @@ def measure_parameters(runs: Runs, kinds: dict[str, str], vdd: float) -> tuple[d
                f"amplifier_drive and amplifier_ac: beta*gm1/(2*pi*Cm) at {load * 1e3:g} mA, beta = vref/v0 "
                f"({amplifier})")
 
-    # load-edge path: gain and threshold of each side from the heavy share,
-    # where the push is not capped, the push cap at 0.1 and 1 mA of share
+    # load-edge path: gain and threshold of each side from the heavy load,
+    # where the push is not capped, the push cap at 0.1 and 1 mA
     edge = kind_note(kinds, ("pudl_edge", "pudl_bias"))
     sides = {}
     for load in blocks.EDGE_SHARE_LOADS:
@@ -356,10 +356,10 @@ def measure_parameters(runs: Runs, kinds: dict[str, str], vdd: float) -> tuple[d
     record({"edge_rise_rate_v_per_s": rise_rate, "edge_rise_gain_a_s_per_v": rise_gain,
             "edge_fall_rate_v_per_s": fall_rate, "edge_fall_gain_a_s_per_v": fall_gain,
             "edge_fall_cap_a": fall_cap},
-           f"edge_rate: vout ramps of 0.05 to 0.5 V/us into the path alone, aid held, share of "
+           f"edge_rate: vout ramps of 0.05 to 0.5 V/us into the path alone, aid held, sense current of "
            f"{blocks.EDGE_SHARE_LOADS[-1] * 1e3:g} mA; onset slope and largest current of each side ({edge})")
     record({"edge_push_cap0_a": cap_light, "edge_push_share": (cap_middle - cap_light) / (high - low)},
-           f"edge_rate: largest push at {low * 1e3:g} mA of share, and its slope to {high * 1e3:g} mA "
+           f"edge_rate: largest push at {low * 1e3:g} mA of sense current, and its slope to {high * 1e3:g} mA "
            f"({edge})")
     log = runs.run("edge_window", blocks.edge_window(header, netlist))
     window = blocks.figures("edge_window", log, ["edge_fb_g_v", "edge_fb_h_v"])

@@ -11,13 +11,11 @@ Vsup   vsup  0  dc {vdd} ac 1
 Vrefs  vrefs 0  0.6
 * the digital domain draws 0.1 mA as 12 kOhm, the rest through a sink
 Rkeep  vout  0  12k
-Iload  vout  0  9.9m
 
-* The other loads go through a sink set by v(sinkset) in amps that folds back
-* toward 0 V, as in the stability bench, because with the ideal source the
-* 20 mA operating point at slow_cold was not found. It carries nothing while
-* sinkset is 0, so the 10 mA run is as it was.
-Vsink  sinkset 0 0
+* The sink, set by v(sinkset) in amps, folds back toward 0 V as in the
+* stability bench: with an ideal source the operating points at slow_cold
+* settled with vout far below ground. At 1.2 V it is the ideal sink.
+Vsink  sinkset 0 9.9m
 Bsink  vout  0  i = v(sinkset) * tanh(v(vout) / 0.1)
 
 X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
@@ -61,7 +59,6 @@ wrdata psrr_10ma.txt rej
 * 0.1, 1 and 20 mA, run after the 10 mA rows so that those stay as they were
 set sinks = ( 0 0.9m 19.9m )
 set index = 0
-alter Iload dc = 0
 foreach tag 0p1ma 1ma 20ma
   let next = $index + 1
   set index = "$&next"

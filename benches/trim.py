@@ -127,7 +127,7 @@ def string_nodesets(netlist: str, vout_v: float = NOMINAL_V, path: str = DIVIDER
 
 # Sources, trim pins and the nodes that the code moves keep no start value,
 # because the sweeps run at other supplies and codes than the reading.
-UNSET = re.compile(rf"^(vsup|vrefs|t[0-3]s|trim[0-3]|{re.escape(DIVIDER_PATH)}\.(s[0-3]n?|n[0-2]_\d+))$")
+UNSET = re.compile(rf"^(vsup|vrefs|ctl|t[0-3]s|trim[0-3]|{re.escape(DIVIDER_PATH)}\.(s[0-3]n?|n[0-2]_\d+))$")
 
 
 def operating_point(raw: str) -> dict[str, float]:
@@ -147,11 +147,15 @@ def solution_nodesets(voltages: dict[str, float]) -> list[str]:
 # Decks
 # =============================================================================
 
+# The sink, set by v(ctl) in amps, folds back toward 0 V as in the stability
+# bench, so no operating point settles with vout below ground; at 1.2 V it is
+# the ideal sink.
 CIRCUIT = """
 Vsup   vsup  0  {vdd}
 Vrefs  vrefs 0  0.6
 Rkeep  vout  0  12k
-Iload  vout  0  %(load)g
+Vctl   ctl   0  %(load)g
+Bload  vout  0  i = v(ctl) * tanh(v(vout) / 0.1)
 X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
 """
 
@@ -170,7 +174,7 @@ echo "reading_v = $&reading"
 """
 
 # one load sweep, its points and its extremes printed under a prefix
-ONE_SWEEP = """dc Iload 0 19.91m 0.1m
+ONE_SWEEP = """dc Vctl 0 19.91m 0.1m
 let points = length(v(vout))
 let lowest = vecmin(v(vout))
 let highest = vecmax(v(vout))

@@ -2,7 +2,7 @@
 * pudl_buffer.spice  Dynamically biased super source follower
 * ============================================================================
 
-.subckt pudl_buffer vdd vss bin gate sense ib adapt share
+.subckt pudl_buffer vdd vss bin gate sense ib adapt
 
 * ----------------------------------------------------------------------------
 * Floor current from the 1 uA bias sink

@@ -12,13 +12,13 @@
 .subckt pudl_core vdd vss vout fb vref n1 bin ib_ea ib_buf aid
 
 XEA    vdd vss vref fb n1 vout ib_ea adapt                 pudl_ea
-XBUF   vdd vss bin gate sense ib_buf adapt share           pudl_buffer
+XBUF   vdd vss bin gate sense ib_buf adapt                 pudl_buffer
 XPASS  vdd gate vout sense                                 pudl_pass
 
 * ----------------------------------------------------------------------------
 * Transient path into aid
 * ----------------------------------------------------------------------------
-XEDGE  vdd vss vout fb vref aid sense ib_ea share edge_x  pudl_edge
+XEDGE  vdd vss vout fb vref aid sense ib_ea edge_x        pudl_edge
 XLINE  vdd vss aid ib_ea line_su                           pudl_lineaid
 XLIM   vdd vss aid sense ib_ea lim_lz                      pudl_limit
 

@@ -2,7 +2,7 @@
 * pudl_edge.spice  Load-edge path: vout rate detector with class-B outputs
 * ============================================================================
 
-.subckt pudl_edge vdd vss vout fb vref aid sense ib share x
+.subckt pudl_edge vdd vss vout fb vref aid sense ib x
 
 * ----------------------------------------------------------------------------
 * Trickle references from the amplifier's 1 uA PMOS diode (ib)
@@ -46,9 +46,14 @@ XMRW   w     z     vss   vss   sg13_hv_nmos w=4u   l=1u   ng=1 ad=1.6p  as=1.6p 
 XMRP   w     w     vdd   vdd   sg13_hv_pmos w=2u   l=0.5u ng=1 ad=0.8p  as=0.8p  pd=4.8u  ps=4.8u
 * x 8 of w into n1: 64 x the excess of the detector current over threshold
 XMRO   ro    w     vdd   vdd   sg13_hv_pmos w=16u  l=0.5u ng=2 ad=6.4p  as=6.4p  pd=35.2u ps=35.2u
-* in series, a copy of the buffer's share diode caps the push at about 1.1 x
-* the sense current, so n1 cannot run ahead of the gate's pull-up
-XMRL   aid   share ro    vdd   sg13_hv_pmos w=32u  l=0.5u ng=4 ad=12.8p as=12.8p pd=70.4u ps=70.4u
+* In series, a cap at about 1.1 x the sense current, so n1 cannot run ahead
+* of the gate's pull-up: one unit of the sense diode (self-cascoded, 1/11 of
+* its current) into a PMOS diode, copied at 12. Its own copy keeps the
+* buffer's share node free of the cap's gate.
+XMKC   kp    sense kn    vss   sg13_hv_nmos w=8u   l=1u   ng=1 ad=3.2p  as=3.2p  pd=16.8u ps=16.8u
+XMKD   kn    sense vss   vss   sg13_hv_nmos w=2u   l=1u   ng=1 ad=0.8p  as=0.8p  pd=4.8u  ps=4.8u
+XMKP   kp    kp    vdd   vdd   sg13_hv_pmos w=2u   l=0.5u ng=1 ad=0.8p  as=0.8p  pd=4.8u  ps=4.8u
+XMRL   aid   kp    ro    vdd   sg13_hv_pmos w=24u  l=0.5u ng=3 ad=9.6p  as=9.6p  pd=52.8u ps=52.8u
 * x 2 of w into the sense diode raises the buffer's pull-up for the event
 XMRS   sense w     vdd   vdd   sg13_hv_pmos w=4u   l=0.5u ng=1 ad=1.6p  as=1.6p  pd=8.8u  ps=8.8u
 

@@ -469,6 +469,8 @@ set rows [list \
       [list XEDGE_XMFB $N 1    1   1 edge_zf  edge_h   vss] \
       [list XEDGE_XMFO $N 8    0.5 2 edge_fo  edge_zf  vss] \
       [list XEDGE_XMFL $N 4    1   1 aid      edge_nf  edge_fo] \
+      [list XEDGE_XMKC $N 8    1   1 edge_kp  sense    edge_kn] \
+      [list XEDGE_XMKD $N 2    1   1 edge_kn  sense    vss] \
       [list XEDGE_XMDA $N 1    4   1 edge_da  edge_da  vss] \
       [list XEDGE_XMDB $N 1    4   1 edge_db  edge_db  vss] \
       [list XEDGE_XMAN $N 1    4   1 edge_pa  edge_da  vss] \
@@ -488,7 +490,8 @@ set rows [list \
       [list XEDGE_XMRZ $P 2    1   1 edge_z   edge_q   vdd] \
       [list XEDGE_XMRP $P 2    0.5 1 edge_w   edge_w   vdd] \
       [list XEDGE_XMRO $P 8    0.5 2 edge_ro  edge_w   vdd] \
-      [list XEDGE_XMRL $P 8    0.5 4 aid      buf_share edge_ro] \
+      [list XEDGE_XMRL $P 8    0.5 3 aid      edge_kp  edge_ro] \
+      [list XEDGE_XMKP $P 2    0.5 1 edge_kp  edge_kp  vdd] \
       [list XEDGE_XMRS $P 4    0.5 1 sense    edge_w   vdd] \
       [list XEDGE_XMFQ $P 1    1   1 edge_yf  edge_yf  vdd] \
       [list XEDGE_XMFZ $P 2    1   1 edge_zf  edge_yf  vdd] \
@@ -545,7 +548,7 @@ set spines {
     buf_na 0.3  buf_nc 0.3  buf_share 0.3  aid 0.3
     edge_x 0.3  edge_nf 0.3  edge_vb 0.3  edge_vb2 0.3  edge_yf 0.3  edge_q 0.3
     edge_z 0.3  edge_w 0.3  edge_ro 0.3  edge_zf 0.3  edge_g 0.3  edge_h 0.3
-    edge_gt 0.3  edge_da 0.3  edge_db 0.3  edge_pa 0.3  edge_pb 0.3  edge_fo 0.3
+    edge_gt 0.3  edge_da 0.3  edge_db 0.3  edge_pa 0.3  edge_pb 0.3  edge_fo 0.3  edge_kp 0.3  edge_kn 0.3
     line_vb 0.3  line_rb 0.3  line_sx 0.3  line_cg 0.3  line_su 0.3  line_sd 0.3
     lim_lz 0.3  lim_lm 0.3  lim_lf 0.3
 }

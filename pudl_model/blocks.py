@@ -236,7 +236,10 @@ wrdata regulator_startup.txt v(vout)
 
 def transistor_step(header, netlist) -> str:
     return _deck("whole regulator, 1 to 20 mA load step with a 1 us edge", header, netlist, REGULATOR + """
-Iload  vout  0  pwl(0 0.9m 20u 0.9m 21u 19.9m 60u 19.9m)
+* the sink folds back toward 0 V, so no operating point settles with vout
+* below ground; at 1.2 V it is the ideal sink
+Vctl   ctl   0  pwl(0 0.9m 20u 0.9m 21u 19.9m 60u 19.9m)
+Bload  vout  0  i = v(ctl) * tanh(v(vout) / 0.1)
 X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
 """ + STEADY + """.save v(vout)
 
@@ -324,7 +327,7 @@ Vout   vout  0  1.2
 XMA    adapt adapt vdd vdd sg13_hv_pmos w=40u l=1u ng=5 ad=16p as=16p pd=88u ps=88u
 * bin at the supply holds the follower and its shunt off
 Vbin   bin   0  {vdd}
-XBUF   vdd 0 bin gate sense ib adapt share pudl_buffer
+XBUF   vdd 0 bin gate sense ib adapt pudl_buffer
 XPASS  vdd gate vout sense pudl_pass
 """
 
@@ -398,7 +401,7 @@ Vn1    n1    0  1
 Vbin   bin   0  {vdd}
 Vgate  gate  0  {vdd}
 XEA    vdd 0 vref fb n1 vout ibea adapt pudl_ea
-XBUF   vdd 0 bin gate sense ibbuf adapt share pudl_buffer
+XBUF   vdd 0 bin gate sense ibbuf adapt pudl_buffer
 XPASS  vdd gate vout sense pudl_pass
 
 .control
@@ -479,8 +482,8 @@ wrdata bias_ramp.txt v(vdd) i(vea) i(vbuf) i(vdiv)
 EDGE_RATES   = (0.05e6, 0.1e6, 0.2e6, 0.5e6)
 EDGE_SWING_V = 0.4
 EDGE_HOLD_S  = 2e-6
-# loads whose share-diode current (6/11 of the sense current, 1/100 of the
-# load) sets the push cap, A: two where the cap is reached, one where it is not
+# loads whose sense current (1/100 of the load) sets the push cap, A: two
+# where the cap is reached, one where it is not
 EDGE_SHARE_LOADS = (0.1e-3, 1e-3, 20e-3)
 
 
@@ -508,8 +511,7 @@ def edge_rate(header, netlist, load: float) -> str:
                      f"meas tran i{index} avg i(vaid) from={end - (end - start) / 4:.9g} to={end:.9g}\n"
                      f"echo \"edge_{direction}_{index}_a = $&i{index}\"\n")
     stop = edge_segments()[-1][3] + EDGE_HOLD_S
-    share = load / 100 * 6 / 11
-    return _deck(f"load-edge path alone, vout ramps, share of {load * 1e3:g} mA", header, netlist, f"""
+    return _deck(f"load-edge path alone, vout ramps, sense current of {load * 1e3:g} mA", header, netlist, f"""
 Vsup   vsup  0  {{vdd}}
 Rsup   vsup  vdd 1
 Vout   vout  0  pwl({' '.join(points)})
@@ -518,14 +520,15 @@ Vref   vref  0  0.6
 Vfb    fb    0  0.6
 * aid held at n1's light-load level; the current into it is the path's output
 Vaid   aid   0  1.5
-* the sense diode's level, and the buffer's share diode (XMPD) at the load
-Vsense sense 0  0.8
-XMPD   share share vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4 ad=6.4p as=6.4p pd=38.4u ps=38.4u
-Ishare share 0  {share:.6g}
+* a copy of the buffer's sense diode (XMSC over XMSD) at the load's 1/100;
+* the path's feed adds to it, as in the core
+XMSC   sense sense ns 0 sg13_hv_nmos w=88u l=1u ng=11 ad=35.2p as=35.2p pd=193.6u ps=193.6u
+XMSD   ns    sense 0  0 sg13_hv_nmos w=22u l=1u ng=11 ad=8.8p as=8.8p pd=61.6u ps=61.6u
+Isense vdd   sense {load / 100:.6g}
 """ + bias_feed(ib_ea="ib") + f"""
 * the amplifier's bias diode (XMPB), whose gate the path's trickles copy
 XMPB   ib ib vdd vdd {BIAS_LOADS['ib_ea']}
-XDUT   vdd 0 vout fb vref aid sense ib share x pudl_edge
+XDUT   vdd 0 vout fb vref aid sense ib x pudl_edge
 
 .control
 tran 2n {stop:.9g}
@@ -549,13 +552,13 @@ Vout   vout  0  1.2
 Vref   vref  0  0.6
 Vfb    fb    0  0.6
 Vaid   aid   0  1.5
-Vsense sense 0  0.8
-XMPD   share share vdd vdd sg13_hv_pmos w=16u l=0.5u ng=4 ad=6.4p as=6.4p pd=38.4u ps=38.4u
-Ishare share 0  0.545u
+XMSC   sense sense ns 0 sg13_hv_nmos w=88u l=1u ng=11 ad=35.2p as=35.2p pd=193.6u ps=193.6u
+XMSD   ns    sense 0  0 sg13_hv_nmos w=22u l=1u ng=11 ad=8.8p as=8.8p pd=61.6u ps=61.6u
+Isense vdd   sense 1u
 """ + bias_feed(ib_ea="ib") + f"""
 * the amplifier's bias diode (XMPB), whose gate the path's trickles copy
 XMPB   ib ib vdd vdd {BIAS_LOADS['ib_ea']}
-XDUT   vdd 0 vout fb vref aid sense ib share x pudl_edge
+XDUT   vdd 0 vout fb vref aid sense ib x pudl_edge
 
 .control
 dc Vfb 0.58 0.62 0.5m
