@@ -138,6 +138,15 @@ def operating_point(raw: str) -> dict[str, float]:
     return raw_point(raw, 0)
 
 
+def settled_point(raw: str) -> dict[str, float]:
+    """Node voltages at the last point of an ASCII transient raw file."""
+    points = re.search(r"(?m)^No\. Points:\s*(\d+)\s*$", raw.partition("\nValues:\n")[0])
+    if not points or int(points.group(1)) < 1:
+        raise ValueError("the settling run's raw file holds no point")
+    return {node: value for node, value in raw_point(raw, int(points.group(1)) - 1).items()
+            if node != "time"}
+
+
 def solution_nodesets(voltages: dict[str, float]) -> list[str]:
     return [f".nodeset v({node})={value:.6g}" for node, value in voltages.items()
             if not UNSET.match(node)]
@@ -162,6 +171,26 @@ X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
 # the limit and supply-edge aid branch nodes rest at vdd
 READING_STARTS = [".nodeset v(vout)=1.2", ".nodeset v(x1.xopen.xcore.lim_lz)={vdd}",
                   ".nodeset v(x1.xopen.xcore.line_su)={vdd}"]
+
+# The supply rises from 0 as at power-up, the circuit settles for 40 us, and
+# only the last microsecond is kept: its node voltages start the reading's
+# operating point where the plain start leaves it to the transient fallback.
+SETTLE_CIRCUIT = """
+Vsup   vsup  0  pwl(0 0 1u 0 11u {vdd})
+Vrefs  vrefs 0  pwl(0 0 1u 0 11u 0.6)
+Rkeep  vout  0  12k
+Vctl   ctl   0  %(load)g
+Bload  vout  0  i = v(ctl) * tanh(v(vout) / 0.1)
+X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
+"""
+
+SETTLE = """
+.control
+tran 50n 40u 39u uic
+set filetype=ascii
+write settle.raw
+.endc
+"""
 
 READING = """
 .control
@@ -249,8 +278,17 @@ def main() -> int:
         reading_path = folder / "reading_header.spice"
         reading_path.write_text(reading_header(header.read_text(), READING_TEMP_C, READING_VDD_V))
         load = READING_LOAD_A - NOMINAL_V / STANDING_LOAD_OHM
-        text = simulate(folder, "reading", deck("PUDL trim reading at code 0", reading_path, netlist,
-                                                 CIRCUIT % {"load": load}, starts, READING))
+        try:
+            text = simulate(folder, "reading", deck("PUDL trim reading at code 0", reading_path, netlist,
+                                                     CIRCUIT % {"load": load}, starts, READING))
+        except Fallback as problem:
+            print(f"note: {problem}; starting it from a settled power-up instead", file=sys.stderr)
+            simulate(folder, "settle", deck("PUDL trim reading, settling from power-up", reading_path,
+                                            netlist, SETTLE_CIRCUIT % {"load": load}, [], SETTLE))
+            settled = solution_nodesets(settled_point((folder / "settle.raw").read_text()))
+            text = simulate(folder, "reading_settled", deck("PUDL trim reading at code 0", reading_path,
+                                                             netlist, CIRCUIT % {"load": load}, settled,
+                                                             READING))
         reading = figure(text, "reading_v")
         result = pick(reading)
         solution = solution_nodesets(operating_point(raw.read_text()))

@@ -44,6 +44,12 @@ XMRD   z     z     vss   vss   sg13_hv_nmos w=1u   l=1u   ng=1 ad=0.4p  as=0.4p 
 XMRB   z     g     vss   vss   sg13_hv_nmos w=1u   l=1u   ng=1 ad=0.4p  as=0.4p  pd=2.8u  ps=2.8u
 XMRW   w     z     vss   vss   sg13_hv_nmos w=4u   l=1u   ng=1 ad=1.6p  as=1.6p  pd=8.8u  ps=8.8u
 XMRP   w     w     vdd   vdd   sg13_hv_pmos w=2u   l=0.5u ng=1 ad=0.8p  as=0.8p  pd=4.8u  ps=4.8u
+* Trickles hold the output branch's inner nodes at a rail at rest: w and fo
+* at vdd, ro at ground. Left to leakage they were near-singular, and the
+* operating points at 1 to 20 mA went to the transient fallback or failed.
+* Each draws nothing at rest and is small against an event's microamps.
+XMRU   w     ib    vdd   vdd   sg13_hv_pmos w=1u   l=8u   ng=1 ad=0.4p  as=0.4p  pd=2.8u  ps=2.8u
+XMRV   ro    nf    vss   vss   sg13_hv_nmos w=1u   l=8u   ng=1 ad=0.4p  as=0.4p  pd=2.8u  ps=2.8u
 * x 8 of w into n1: 64 x the excess of the detector current over threshold
 XMRO   ro    w     vdd   vdd   sg13_hv_pmos w=16u  l=0.5u ng=2 ad=6.4p  as=6.4p  pd=35.2u ps=35.2u
 * In series, a cap at about 1.1 x the sense current, so n1 cannot run ahead
@@ -74,25 +80,27 @@ XMFO   fo    zf    vss   vss   sg13_hv_nmos w=16u  l=0.5u ng=2 ad=6.4p  as=6.4p 
 * which cost 15 degrees at 1 nF; one of 2 uA left the held pull below its
 * knee, a conductance, for the same loss.
 XMFL   aid   nf    fo    vss   sg13_hv_nmos w=4u   l=1u   ng=1 ad=1.6p  as=1.6p  pd=8.8u  ps=8.8u
+XMFU   fo    ib    vdd   vdd   sg13_hv_pmos w=1u   l=8u   ng=1 ad=0.4p  as=0.4p  pd=2.8u  ps=2.8u
 
 * ----------------------------------------------------------------------------
 * Direction gating: replica pair on fb and vref
 * ----------------------------------------------------------------------------
-* 42 nA tail keeps the pair in weak inversion
+* 42 nA tail keeps the pair in weak inversion; 4u/1u devices and long
+* mirrors keep the pair's and the mirrors' offsets a third of the window
 XMGT   gt    ib    vdd   vdd   sg13_hv_pmos w=1u   l=12u  ng=1 ad=0.4p  as=0.4p  pd=2.8u  ps=2.8u
-XMGA   da    fb    gt    gt    sg13_hv_pmos w=2u   l=0.5u ng=1 ad=0.8p  as=0.8p  pd=4.8u  ps=4.8u
-XMGB   db    vref  gt    gt    sg13_hv_pmos w=2u   l=0.5u ng=1 ad=0.8p  as=0.8p  pd=4.8u  ps=4.8u
-XMDA   da    da    vss   vss   sg13_hv_nmos w=1u   l=4u   ng=1 ad=0.4p  as=0.4p  pd=2.8u  ps=2.8u
-XMDB   db    db    vss   vss   sg13_hv_nmos w=1u   l=4u   ng=1 ad=0.4p  as=0.4p  pd=2.8u  ps=2.8u
-XMAN   pa    da    vss   vss   sg13_hv_nmos w=1u   l=4u   ng=1 ad=0.4p  as=0.4p  pd=2.8u  ps=2.8u
-XMAP   pa    pa    vdd   vdd   sg13_hv_pmos w=1u   l=4u   ng=1 ad=0.4p  as=0.4p  pd=2.8u  ps=2.8u
-XMBN   pb    db    vss   vss   sg13_hv_nmos w=1u   l=4u   ng=1 ad=0.4p  as=0.4p  pd=2.8u  ps=2.8u
-XMBP   pb    pb    vdd   vdd   sg13_hv_pmos w=1u   l=4u   ng=1 ad=0.4p  as=0.4p  pd=2.8u  ps=2.8u
-* g rises once the fb side carries 1.3 x the vref side (vout about 19 mV low)
-XMGU   g     pa    vdd   vdd   sg13_hv_pmos w=1u   l=4u   ng=1 ad=0.4p  as=0.4p  pd=2.8u  ps=2.8u
-XMGD   g     db    vss   vss   sg13_hv_nmos w=1.3u l=4u   ng=1 ad=0.52p as=0.52p pd=3.2u  ps=3.2u
-* h rises once the vref side carries 1.3 x the fb side (vout about 19 mV high)
-XMHU   h     pb    vdd   vdd   sg13_hv_pmos w=1u   l=4u   ng=1 ad=0.4p  as=0.4p  pd=2.8u  ps=2.8u
-XMHD   h     da    vss   vss   sg13_hv_nmos w=1.3u l=4u   ng=1 ad=0.52p as=0.52p pd=3.2u  ps=3.2u
+XMGA   da    fb    gt    gt    sg13_hv_pmos w=4u   l=1u   ng=1 ad=1.6p  as=1.6p  pd=8.8u  ps=8.8u
+XMGB   db    vref  gt    gt    sg13_hv_pmos w=4u   l=1u   ng=1 ad=1.6p  as=1.6p  pd=8.8u  ps=8.8u
+XMDA   da    da    vss   vss   sg13_hv_nmos w=2u   l=8u   ng=1 ad=0.8p  as=0.8p  pd=4.8u  ps=4.8u
+XMDB   db    db    vss   vss   sg13_hv_nmos w=2u   l=8u   ng=1 ad=0.8p  as=0.8p  pd=4.8u  ps=4.8u
+XMAN   pa    da    vss   vss   sg13_hv_nmos w=2u   l=8u   ng=1 ad=0.8p  as=0.8p  pd=4.8u  ps=4.8u
+XMAP   pa    pa    vdd   vdd   sg13_hv_pmos w=2u   l=8u   ng=1 ad=0.8p  as=0.8p  pd=4.8u  ps=4.8u
+XMBN   pb    db    vss   vss   sg13_hv_nmos w=2u   l=8u   ng=1 ad=0.8p  as=0.8p  pd=4.8u  ps=4.8u
+XMBP   pb    pb    vdd   vdd   sg13_hv_pmos w=2u   l=8u   ng=1 ad=0.8p  as=0.8p  pd=4.8u  ps=4.8u
+* g rises once the fb side carries 1.5 x the vref side (vout about 29 mV low)
+XMGU   g     pa    vdd   vdd   sg13_hv_pmos w=2u   l=8u   ng=1 ad=0.8p  as=0.8p  pd=4.8u  ps=4.8u
+XMGD   g     db    vss   vss   sg13_hv_nmos w=3u   l=8u   ng=1 ad=1.2p  as=1.2p  pd=6.8u  ps=6.8u
+* h rises once the vref side carries 1.5 x the fb side (vout about 29 mV high)
+XMHU   h     pb    vdd   vdd   sg13_hv_pmos w=2u   l=8u   ng=1 ad=0.8p  as=0.8p  pd=4.8u  ps=4.8u
+XMHD   h     da    vss   vss   sg13_hv_nmos w=3u   l=8u   ng=1 ad=1.2p  as=1.2p  pd=6.8u  ps=6.8u
 
 .ends pudl_edge

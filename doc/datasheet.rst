@@ -9,7 +9,8 @@ PUDL is a low-dropout regulator on IHP SG13G2 that supplies a 1.2 V digital
 domain from a 2.25 to 2.75 V rail. It needs no external capacitor, only the
 domain's own 500 pF of on-chip decoupling. A folded-cascode error amplifier
 drives the pass array through a PMOS super source follower. The follower's
-bias is a 7 uA floor plus 1.5 % of the load, mirrored from 1:100 sense fingers
+bias is a 7 uA floor by design (8.99 uA as the model bench fits it at tt,
+run E7) plus 1.5 % of the load, mirrored from 1:100 sense fingers
 inside the pass array, so the gate pole stays above the loop crossover from
 0.1 to 20 mA while the light-load quiescent current stays low. The amplifier's
 tail and folding sinks scale with the same sense current. A 4-bit trim moves
@@ -19,6 +20,12 @@ The core (amplifier, buffer, pass array, Miller and slew-aid capacitors) is
 drawn and signed off on its extracted netlist. The bias generator and the
 divider are schematic. Every device is an sg13_hv MOS, an rppd resistor or a
 cap_cmim capacitor.
+
+The figures of this datasheet come from run E7 and the runs it names, all
+before the transient path (load-edge path, supply-edge aid and current
+limit) replaced the slew aid. The README gives the sign-off figures of the
+design with the transient path; this datasheet is brought up to that design
+next.
 
 1.1 Features
 ------------

@@ -373,6 +373,17 @@ proc mim {name size cx cy} {
     select clear
 }
 
+# a TopMetal1 bar from a MIM's top plate at x0 to the metal4 spine of net at
+# height y, with the stack down to the spine
+proc plate_to_spine {net x0 y {half 3.0}} {
+    global sx
+    rect metal6 $x0 [expr {$y - $half}] [expr {$sx($net) + 2.0}] [expr {$y + $half}]
+    rect metal5 [expr {$sx($net) - 2.0}] [expr {$y - 2.0}] [expr {$sx($net) + 2.0}] [expr {$y + 2.0}]
+    rect via5 [expr {$sx($net) - 1.6}] [expr {$y - 1.6}] [expr {$sx($net) + 1.6}] [expr {$y + 1.6}]
+    rect via4 [expr {$sx($net) - 0.2}] [expr {$y - 1.9}] [expr {$sx($net) + 0.2}] [expr {$y + 1.9}]
+    rect metal4 [expr {$sx($net) - 0.3}] [expr {$y - 2.0}] [expr {$sx($net) + 0.3}] [expr {$y + 2.0}]
+}
+
 # =============================================================================
 # Floorplan
 # =============================================================================
@@ -471,16 +482,17 @@ set rows [list \
       [list XEDGE_XMFL $N 4    1   1 aid      edge_nf  edge_fo] \
       [list XEDGE_XMKC $N 8    1   1 edge_kp  sense    edge_kn] \
       [list XEDGE_XMKD $N 2    1   1 edge_kn  sense    vss] \
-      [list XEDGE_XMDA $N 1    4   1 edge_da  edge_da  vss] \
-      [list XEDGE_XMDB $N 1    4   1 edge_db  edge_db  vss] \
-      [list XEDGE_XMAN $N 1    4   1 edge_pa  edge_da  vss] \
-      [list XEDGE_XMBN $N 1    4   1 edge_pb  edge_db  vss] \
-      [list XEDGE_XMGD $N 1.3  4   1 edge_g   edge_db  vss] \
-      [list XEDGE_XMHD $N 1.3  4   1 edge_h   edge_da  vss] ]]] \
+      [list XEDGE_XMRV $N 1    8   1 edge_ro  edge_nf  vss] \
+      [list XEDGE_XMDA $N 2    8   1 edge_da  edge_da  vss] \
+      [list XEDGE_XMDB $N 2    8   1 edge_db  edge_db  vss] \
+      [list XEDGE_XMAN $N 2    8   1 edge_pa  edge_da  vss] \
+      [list XEDGE_XMBN $N 2    8   1 edge_pb  edge_db  vss] \
+      [list XEDGE_XMGD $N 3    8   1 edge_g   edge_db  vss] \
+      [list XEDGE_XMHD $N 3    8   1 edge_h   edge_da  vss] ]]] \
   [list \
     [list edge_gt [list \
-      [list XEDGE_XMGA $P 2    0.5 1 edge_da  fb       edge_gt] \
-      [list XEDGE_XMGB $P 2    0.5 1 edge_db  vref     edge_gt] ]] \
+      [list XEDGE_XMGA $P 4    1   1 edge_da  fb       edge_gt] \
+      [list XEDGE_XMGB $P 4    1   1 edge_db  vref     edge_gt] ]] \
     [list vdd [list \
       [list XEDGE_XMT  $P 1    8   1 edge_x   ib_ea    vdd] \
       [list XEDGE_XMTB $P 1    8   1 edge_vb  ib_ea    vdd] \
@@ -492,13 +504,15 @@ set rows [list \
       [list XEDGE_XMRO $P 8    0.5 2 edge_ro  edge_w   vdd] \
       [list XEDGE_XMRL $P 8    0.5 3 aid      edge_kp  edge_ro] \
       [list XEDGE_XMKP $P 2    0.5 1 edge_kp  edge_kp  vdd] \
+      [list XEDGE_XMRU $P 1    8   1 edge_w   ib_ea    vdd] \
+      [list XEDGE_XMFU $P 1    8   1 edge_fo  ib_ea    vdd] \
       [list XEDGE_XMRS $P 4    0.5 1 sense    edge_w   vdd] \
       [list XEDGE_XMFQ $P 1    1   1 edge_yf  edge_yf  vdd] \
       [list XEDGE_XMFZ $P 2    1   1 edge_zf  edge_yf  vdd] \
-      [list XEDGE_XMAP $P 1    4   1 edge_pa  edge_pa  vdd] \
-      [list XEDGE_XMBP $P 1    4   1 edge_pb  edge_pb  vdd] \
-      [list XEDGE_XMGU $P 1    4   1 edge_g   edge_pa  vdd] \
-      [list XEDGE_XMHU $P 1    4   1 edge_h   edge_pb  vdd] ]]] \
+      [list XEDGE_XMAP $P 2    8   1 edge_pa  edge_pa  vdd] \
+      [list XEDGE_XMBP $P 2    8   1 edge_pb  edge_pb  vdd] \
+      [list XEDGE_XMGU $P 2    8   1 edge_g   edge_pa  vdd] \
+      [list XEDGE_XMHU $P 2    8   1 edge_h   edge_pb  vdd] ]]] \
   [list \
     [list vss [list \
       [list XLINE_XMNR2 $N 1   2    1 line_vb  line_vb  line_rb] \
@@ -629,11 +643,7 @@ set dcy [expr {$my0 + $mim_pitch}]
 mim XLINE_XCD 18 $dcx $dcy
 rect via4 [expr {$sx(vdd) - 0.9}] [expr {$dcy - 7.0}] [expr {$sx(vdd) + 0.9}] [expr {$dcy + 7.0}]
 set ysx $dcy
-rect metal6 [expr {$dcx + 4.0}] [expr {$ysx - 3.0}] [expr {$sx(line_sx) + 2.0}] [expr {$ysx + 3.0}]
-rect metal5 [expr {$sx(line_sx) - 2.0}] [expr {$ysx - 2.0}] [expr {$sx(line_sx) + 2.0}] [expr {$ysx + 2.0}]
-rect via5 [expr {$sx(line_sx) - 1.6}] [expr {$ysx - 1.6}] [expr {$sx(line_sx) + 1.6}] [expr {$ysx + 1.6}]
-rect via4 [expr {$sx(line_sx) - 0.2}] [expr {$ysx - 1.9}] [expr {$sx(line_sx) + 0.2}] [expr {$ysx + 1.9}]
-rect metal4 [expr {$sx(line_sx) - 0.3}] [expr {$ysx - 2.0}] [expr {$sx(line_sx) + 0.3}] [expr {$ysx + 2.0}]
+plate_to_spine line_sx [expr {$dcx + 4.0}] $ysx
 
 # current limit's MIM likewise, its bottom plate on the aid spine and its top
 # plate on the lim_lz spine
@@ -642,11 +652,7 @@ set lcy [expr {$my0 + 6.0}]
 mim XLIM_XCL 18 $lcx $lcy
 rect via4 [expr {$sx(aid) - 0.2}] [expr {$lcy - 7.0}] [expr {$sx(aid) + 0.2}] [expr {$lcy + 7.0}]
 set ylz $lcy
-rect metal6 [expr {$lcx + 4.0}] [expr {$ylz - 3.0}] [expr {$sx(lim_lz) + 2.0}] [expr {$ylz + 3.0}]
-rect metal5 [expr {$sx(lim_lz) - 2.0}] [expr {$ylz - 2.0}] [expr {$sx(lim_lz) + 2.0}] [expr {$ylz + 2.0}]
-rect via5 [expr {$sx(lim_lz) - 1.6}] [expr {$ylz - 1.6}] [expr {$sx(lim_lz) + 1.6}] [expr {$ylz + 1.6}]
-rect via4 [expr {$sx(lim_lz) - 0.2}] [expr {$ylz - 1.9}] [expr {$sx(lim_lz) + 0.2}] [expr {$ylz + 1.9}]
-rect metal4 [expr {$sx(lim_lz) - 0.3}] [expr {$ylz - 2.0}] [expr {$sx(lim_lz) + 0.3}] [expr {$ylz + 2.0}]
+plate_to_spine lim_lz [expr {$lcx + 4.0}] $ylz
 
 # load-edge detector MIMs in a row below the Miller block: their bottom plates
 # join the Miller bottom plates (vout) on metal5 between the rows, their top
@@ -656,11 +662,7 @@ for {set i 0} {$i < 3} {incr i} {
     mim XEDGE_XCC[expr {$i + 1}] $mim_size [expr {$mx0 + $i * $mim_pitch}] $yx
 }
 rect metal5 [expr {$mx0 - 15.0}] [expr {$mim_y0 - 2.0}] [expr {$mx0 + 2 * $mim_pitch + 15.0}] [expr {$mim_y0 + 2.0}]
-rect metal6 [expr {$mx0 + 10.0}] [expr {$yx - 4.0}] [expr {$sx(edge_x) + 2.0}] [expr {$yx + 4.0}]
-rect metal5 [expr {$sx(edge_x) - 2.0}] [expr {$yx - 2.0}] [expr {$sx(edge_x) + 2.0}] [expr {$yx + 2.0}]
-rect via5 [expr {$sx(edge_x) - 1.6}] [expr {$yx - 1.6}] [expr {$sx(edge_x) + 1.6}] [expr {$yx + 1.6}]
-rect via4 [expr {$sx(edge_x) - 0.2}] [expr {$yx - 1.9}] [expr {$sx(edge_x) + 0.2}] [expr {$yx + 1.9}]
-rect metal4 [expr {$sx(edge_x) - 0.3}] [expr {$yx - 2.0}] [expr {$sx(edge_x) + 0.3}] [expr {$yx + 2.0}]
+plate_to_spine edge_x [expr {$mx0 + 10.0}] $yx 4.0
 
 # -----------------------------------------------------------------------------
 # Spines and pins
