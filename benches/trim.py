@@ -172,9 +172,9 @@ X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
 READING_STARTS = [".nodeset v(vout)=1.2", ".nodeset v(x1.xopen.xcore.lim_lz)={vdd}",
                   ".nodeset v(x1.xopen.xcore.line_su)={vdd}"]
 
-# The supply rises from 0 as at power-up, the circuit settles for 40 us, and
+# The supply rises from 0 as at power-up, the circuit settles for 25 us, and
 # only the last microsecond is kept: its node voltages start the reading's
-# operating point where the plain start leaves it to the transient fallback.
+# operating point.
 SETTLE_CIRCUIT = """
 Vsup   vsup  0  pwl(0 0 1u 0 11u {vdd})
 Vrefs  vrefs 0  pwl(0 0 1u 0 11u 0.6)
@@ -186,7 +186,7 @@ X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
 
 SETTLE = """
 .control
-tran 50n 40u 39u uic
+tran 100n 25u 24u uic
 set filetype=ascii
 write settle.raw
 .endc
@@ -278,17 +278,16 @@ def main() -> int:
         reading_path = folder / "reading_header.spice"
         reading_path.write_text(reading_header(header.read_text(), READING_TEMP_C, READING_VDD_V))
         load = READING_LOAD_A - NOMINAL_V / STANDING_LOAD_OHM
-        try:
-            text = simulate(folder, "reading", deck("PUDL trim reading at code 0", reading_path, netlist,
-                                                     CIRCUIT % {"load": load}, starts, READING))
-        except Fallback as problem:
-            print(f"note: {problem}; starting it from a settled power-up instead", file=sys.stderr)
-            simulate(folder, "settle", deck("PUDL trim reading, settling from power-up", reading_path,
-                                            netlist, SETTLE_CIRCUIT % {"load": load}, [], SETTLE))
-            settled = solution_nodesets(settled_point((folder / "settle.raw").read_text()))
-            text = simulate(folder, "reading_settled", deck("PUDL trim reading at code 0", reading_path,
-                                                             netlist, CIRCUIT % {"load": load}, settled,
-                                                             READING))
+        # The plain operating point went to the transient fallback on every
+        # point once the transient path was in the core, so the reading starts
+        # from the node voltages of a short settling run from power-up.
+        simulate(folder, "settle", deck("PUDL trim reading, settling from power-up", reading_path, netlist,
+                                        SETTLE_CIRCUIT % {"load": load}, [], SETTLE))
+        settled = solution_nodesets(settled_point((folder / "settle.raw").read_text()))
+        given = {line.partition("=")[0] for line in settled}
+        settled += [line for line in starts if line.partition("=")[0] not in given]
+        text = simulate(folder, "reading", deck("PUDL trim reading at code 0", reading_path, netlist,
+                                                 CIRCUIT % {"load": load}, settled, READING))
         reading = figure(text, "reading_v")
         result = pick(reading)
         solution = solution_nodesets(operating_point(raw.read_text()))

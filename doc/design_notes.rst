@@ -699,3 +699,32 @@ sense fingers, whose drains sit about 1 V lower than the array's, stay in
 saturation, so the sense copy still passes the limit's trip and n1 stays at
 0.71 V. The row stands in signoff/pending; a sense copy taken at the array's
 own drain voltage would end both effects.
+
+12.8 Operating points with the transient path
+---------------------------------------------
+
+With the three additions in the core, the first full run (commit 4616800)
+lost operating points it had found before: the stability bench at 1 to
+20 mA (ngspice's transient fallback itself failed), the load-step and supply
+rejection benches at slow_cold (vout settled at -3.3 V and -18.6 V against the
+ideal current sinks), and 102 of the 144 trim readings (transient fallback).
+Three causes were found by removing parts from the extracted netlist:
+
+* The ideal sinks let the solver settle with vout far below ground; every
+  bench and model run that starts at a load now sinks through a source that
+  folds back as vout falls below 0.1 V, as the stability bench already did,
+  and is the ideal sink at 1.2 V.
+* The load-edge path's output nodes w, ro and fo carried only leakage at rest
+  and were near-singular; removing the path cleared the stability bench's
+  1 mA point at tt, and trickles that hold them at a rail did the same with
+  the path in place.
+* The replica pair that gates the path had an offset near its 19 mV window on
+  a mismatch seed, so its output rested mid-supply; the pair and its mirrors
+  are four times larger and the window is 29 mV.
+
+With those, the trim reading of seed 1 at tt still went to the fallback
+while the supply-edge aid's rising output (XMPUO) was present, and converged
+without it; a stronger threshold on its gate did not change that. The trim
+bench now starts a reading whose plain operating point falls back from the
+node voltages of a 40 us settling run from power-up, which converges to a DC
+solution on that seed; the cause in the aid is not found yet.

@@ -407,8 +407,12 @@ below are on the extracted core unless the entry says otherwise.
        pair at 1 nF. The event bench measured 43.0 degrees at tt (run X2)
        with that cap, and 8.5 degrees with no cap.
      - serious
-     - The pull is capped by a fixed copy of about 10 uA from the trickle
-       diode and a sense share of about 0.3 % of the pass current.
+     - The review proposed a fixed cap of about 10 uA plus a small sense
+       share; that left a held pull below its knee, a conductance, and gave
+       26.9 degrees (run X5). The pull is capped at a fixed 0.5 uA from the
+       trickle diode, which a held pull reaches: 55.9 degrees at tt, 0.1 mA,
+       1 nF against 58.5 degrees at rest (run X6). The wake-up loses the
+       fall side's help at light load (wakeup_dip, pending).
      - event bench, row event_margin
    * - TR2
      - fast_hot, release and wake-up: the plan showed tt only, and its own
@@ -430,11 +434,15 @@ below are on the extracted core unless the entry says otherwise.
      - slow_cold, mismatch: thresholds at 1.5 to 3.3 times the rest input
        leave 11 to 14 mV of mirror error before a threshold is crossed.
      - moderate
-     - Not yet changed; the rest row runs at the corners without mismatch
-       seeds.
+     - Not changed. A mismatch seed that left a comparator near its
+       threshold also left the operating point to ngspice's transient
+       fallback (PUDL design notes, Section 12.8); the rest row runs at the
+       corners without mismatch seeds.
      - rest bench, row rest_current_n1 (corners only)
    * - TR5
      - The gating pair's offset against its 19 mV window.
      - minor
-     - Not yet changed.
-     - none yet
+     - Seen on a mismatch seed, whose gating node rested mid-supply (PUDL
+       design notes, Section 12.8). The pair is 4u/1u, its mirrors 2u/8u, and
+       the window 1.5 in current, about 29 mV at vout.
+     - trim bench (8 seeds a corner)

@@ -146,19 +146,24 @@ output mirror. The devices are listed below.
      - 4u/1u, 2u/0.5u, 16u/0.5u, 4u/0.5u
      - gain 4 then 8 into aid (64 from the detector's excess) and 2 into the
        sense diode
-   * - XMRL
-     - 32u/0.5u PMOS, gate at the buffer's share diode
-     - caps the push at about 1.1 times the sense current
+   * - XMKC, XMKD, XMKP, XMRL
+     - one sense-diode unit (8u/1u over 2u/1u) into a 2u/0.5u PMOS diode,
+       copied by 24u/0.5u
+     - caps the push at about 1.1 times the sense current, from the path's
+       own copy so the buffer's share node carries no extra gate
    * - XMFQ, XMFZ, XMFT, XMFD, XMFO
      - 1u/1u, 2u/1u, 3.3u/2u, 1u/0.5u, 16u/0.5u
      - fall side: gain 32 from the detector's excess
    * - XMFL
-     - 8u/1u NMOS, gate at the sense node
-     - caps the pull at about the sense current
+     - 4u/1u NMOS, gate at the trickle diode nf
+     - caps the pull at about 0.5 uA
+   * - XMRU, XMRV, XMFU
+     - 1u/8u trickles
+     - hold the output branch's inner nodes w, ro and fo at a rail at rest
    * - XMGT, XMGA, XMGB and mirrors
-     - 42 nA tail, 2u/0.5u pair on fb and vref
-     - g blocks the rise side while vout is about 19 mV low, h blocks the
-       fall side while it is about 19 mV high
+     - 42 nA tail, 4u/1u pair on fb and vref, 2u/8u mirrors, 1.5 ratio
+     - g blocks the rise side while vout is about 29 mV low, h blocks the
+       fall side while it is about 29 mV high
 
 3.3 Small-signal analysis
 -------------------------
@@ -179,35 +184,44 @@ margin falls to about 10 degrees: the event bench measured 8.5 degrees at tt
 on the extracted core with the fall side held at 4 uA. At 20 mA gm_p is about
 150 mS and the same G costs about 10 degrees (75 to 80 degrees measured).
 
-Both outputs are therefore capped by a copy of the sense current, the push by
-XMRL at about 1.1 times and the pull by XMFL at about one times the sense
-current. At light load a held side is then a current source, not a
-conductance, at the crossover, and its strength rises with gm_p as the load
-rises. The rise side's feed into the sense diode lifts the buffer's pull-up
-and the amplifier's tail for the length of the event (T3).
+Both outputs are therefore capped. The push is capped by a copy of the
+sense current at about 1.1 times, so at light load a held push is a current
+source and its strength rises with gm_p as the load rises; the rise side's
+feed into the sense diode lifts the buffer's pull-up and the amplifier's tail
+for the length of the event (T3). The pull is capped at a fixed 0.5 uA: a cap
+that follows the sense current grows as n1 falls and the pass current rises,
+which is positive feedback at 1 nF (finding TR1), and a larger fixed cap
+leaves a held pull below its knee, a conductance. The event bench measured
+43.0 degrees with the first and 55.9 degrees with the second at tt, 0.1 mA
+and 1 nF, against 58.5 degrees with the path at rest (PUDL design notes,
+Section 12.6). The price is the wake-up: a pull of 0.5 uA cannot move n1 by
+0.6 V at light load, so wakeup_dip is not met.
 
 3.4 Supply-edge aid (pudl_lineaid)
 ----------------------------------
 
 A 0.5 pF MIM (18 um) couples vdd into a class-AB node (NMOS diode for a rise,
-NMOS common gate for a fall, each at 25 nA). Each side copies at 2 against a
-75 nA threshold and drives an output of 11 times into aid, so n1 follows vdd
-with no dead zone beyond the threshold. It replaces the slew aid (XCD, XMDD,
-XMDM, XMDP, XMDO), whose first 0.5 V of an edge was lost. The rising side
-needs no bias: before the bias runs, the threshold is absent and the output
-follows the supply ramp, as the slew aid did.
+NMOS common gate for a fall, each at about 25 nA). Each side copies at 2
+against a threshold (88 nA on the rising side, 1.35 times its rest input; 75
+nA on the falling side) and drives an output of 11 times into aid, so n1
+follows vdd with no dead zone beyond the threshold. It replaces the slew aid
+(XCD, XMDD, XMDM, XMDP, XMDO), whose first 0.5 V of an edge was lost. The
+rising side needs no bias: before the bias runs, the threshold is absent and
+the output follows the supply ramp, as the slew aid did.
 
 3.5 Current limit (pudl_limit)
 ------------------------------
 
 A self-cascoded copy of the sense diode at 1/1000 of the sense current
-(1/100000 of the pass current) sinks from node lz against a 0.3 uA PMOS copy
-of the bias, in one branch, so lz falls only when the pass current passes
-about 30 mA. lz drives a 10u/1u PMOS that sources into aid and lifts n1, and
-an 18 um MIM from lz to aid makes lz the limit loop's dominant pole. The
-branch carries the smaller of the two currents, about 1 nA at 0.1 mA and
-0.2 uA at 20 mA. The limit sits above the 24 mA of pass_drive at slow_cold
-and below the 60 mA short-circuit row at fast_hot.
+(1/100000 of the pass current) sinks from node lz against a 0.1 uA PMOS copy
+of the bias and a floor of two gate-grounded 0.5u/40u PMOS, in one branch, so
+lz falls only when the pass current passes about 45 to 50 mA at tt and
+fast_hot. The floor keeps the limit above the load while the bias settles in
+an operating-point search. lz drives a 10u/1u PMOS that sources into aid and
+lifts n1, and an 18 um MIM from lz to aid makes lz the limit loop's dominant
+pole. The branch carries the smaller of the two currents, a few nA at 0.1 mA
+and about 0.2 uA at 20 mA. The limit sits above the 24 mA of pass_drive at
+slow_cold and below the 60 mA short-circuit row at fast_hot.
 
 3.6 Current budget
 ------------------

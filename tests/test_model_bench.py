@@ -268,3 +268,37 @@ def test_sweep_starts_name_the_loop_deck_nodes():
     starts = blocks.sweep_starts((CASES / "model_sweep_point.txt").read_text(), 0)
     assert starts == (".nodeset v(vout)=1.2", ".nodeset v(n1)=0.96", ".nodeset v(bin)=0.96",
                       ".nodeset v(x1.xcore.gate)=2.1")
+
+
+# =============================================================================
+# Load-edge path: threshold, gain and cap of one side
+# =============================================================================
+
+EDGE_RATES = [0.05e6, 0.1e6, 0.2e6, 0.5e6]
+
+
+def test_edge_side_recovers_a_known_side():
+    # 1e-10 A per V/s above 0.03 V/us, capped at 20 uA
+    currents = [min(20e-6, 1e-10 * (rate - 0.03e6)) for rate in EDGE_RATES]
+    threshold, gain, cap = bench.edge_side(EDGE_RATES, currents, "case")
+    assert threshold == pytest.approx(0.03e6, rel=1e-6)
+    assert gain == pytest.approx(1e-10, rel=1e-6)
+    assert cap == pytest.approx(20e-6)
+
+
+def test_edge_side_takes_the_onset_of_an_early_cap():
+    # silent at the first rate, capped from the third: the onset pair is used
+    currents = [0.0, 0.4e-6, 0.6e-6, 0.6e-6]
+    threshold, gain, cap = bench.edge_side(EDGE_RATES, currents, "case")
+    assert gain == pytest.approx(0.4e-6 / 0.05e6)
+    assert threshold == pytest.approx(0.05e6)
+    assert cap == pytest.approx(0.6e-6)
+
+
+@pytest.mark.parametrize("currents", [
+    [0.0, 0.0, 0.0, 0.0],
+    [20e-6, 10e-6, 5e-6, 2e-6],
+])
+def test_edge_side_refuses_a_side_that_does_not_rise(currents):
+    with pytest.raises(BlockError, match="case"):
+        bench.edge_side(EDGE_RATES, currents, "case")
