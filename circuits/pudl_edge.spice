@@ -96,11 +96,11 @@ XMAN   pa    da    vss   vss   sg13_hv_nmos w=2u   l=8u   ng=1 ad=0.8p  as=0.8p 
 XMAP   pa    pa    vdd   vdd   sg13_hv_pmos w=2u   l=8u   ng=1 ad=0.8p  as=0.8p  pd=4.8u  ps=4.8u
 XMBN   pb    db    vss   vss   sg13_hv_nmos w=2u   l=8u   ng=1 ad=0.8p  as=0.8p  pd=4.8u  ps=4.8u
 XMBP   pb    pb    vdd   vdd   sg13_hv_pmos w=2u   l=8u   ng=1 ad=0.8p  as=0.8p  pd=4.8u  ps=4.8u
-* g rises once the fb side carries 1.5 x the vref side (vout about 29 mV low)
+* g rises once the fb side carries 2 x the vref side (vout about 50 mV low)
 XMGU   g     pa    vdd   vdd   sg13_hv_pmos w=2u   l=8u   ng=1 ad=0.8p  as=0.8p  pd=4.8u  ps=4.8u
-XMGD   g     db    vss   vss   sg13_hv_nmos w=3u   l=8u   ng=1 ad=1.2p  as=1.2p  pd=6.8u  ps=6.8u
-* h rises once the vref side carries 1.5 x the fb side (vout about 29 mV high)
+XMGD   g     db    vss   vss   sg13_hv_nmos w=4u   l=8u   ng=1 ad=1.6p  as=1.6p  pd=8.8u  ps=8.8u
+* h rises once the vref side carries 2 x the fb side (vout about 50 mV high)
 XMHU   h     pb    vdd   vdd   sg13_hv_pmos w=2u   l=8u   ng=1 ad=0.8p  as=0.8p  pd=4.8u  ps=4.8u
-XMHD   h     da    vss   vss   sg13_hv_nmos w=3u   l=8u   ng=1 ad=1.2p  as=1.2p  pd=6.8u  ps=6.8u
+XMHD   h     da    vss   vss   sg13_hv_nmos w=4u   l=8u   ng=1 ad=1.6p  as=1.6p  pd=8.8u  ps=8.8u
 
 .ends pudl_edge

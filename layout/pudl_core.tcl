@@ -487,8 +487,8 @@ set rows [list \
       [list XEDGE_XMDB $N 2    8   1 edge_db  edge_db  vss] \
       [list XEDGE_XMAN $N 2    8   1 edge_pa  edge_da  vss] \
       [list XEDGE_XMBN $N 2    8   1 edge_pb  edge_db  vss] \
-      [list XEDGE_XMGD $N 3    8   1 edge_g   edge_db  vss] \
-      [list XEDGE_XMHD $N 3    8   1 edge_h   edge_da  vss] ]]] \
+      [list XEDGE_XMGD $N 4    8   1 edge_g   edge_db  vss] \
+      [list XEDGE_XMHD $N 4    8   1 edge_h   edge_da  vss] ]]] \
   [list \
     [list edge_gt [list \
       [list XEDGE_XMGA $P 4    1   1 edge_da  fb       edge_gt] \
