@@ -522,7 +522,7 @@ set rows [list \
       [list XLINE_XMNU  $N 1   2    2 line_su  line_sx  vss] \
       [list XLINE_XMNDT $N 1   2    3 line_sd  line_rb  vss] \
       [list XLINE_XMNDD $N 1   0.5  1 line_sd  line_sd  vss] \
-      [list XLINE_XMNDO $N 1   0.5 11 aid      line_sd  vss] \
+      [list XLINE_XMNDO $N 1   0.5  4 aid      line_sd  vss] \
       [list XLIM_XMLC   $N 0.5 5.7  1 lim_lz   sense    lim_lm] \
       [list XLIM_XMLD   $N 0.5 22.7 1 lim_lm   sense    vss] ]]] \
   [list \
@@ -531,7 +531,7 @@ set rows [list \
       [list XLINE_XMPG  $P 2   2    1 line_cg  line_cg  vdd] \
       [list XLINE_XMPUT $P 0.5 5.7  1 line_su  ib_ea    vdd] \
       [list XLINE_XMPU  $P 1   0.5  1 line_su  line_su  vdd] \
-      [list XLINE_XMPUO $P 1   0.5 11 aid      line_su  vdd] \
+      [list XLINE_XMPUO $P 1   0.5  4 aid      line_su  vdd] \
       [list XLINE_XMPD  $P 2   2    2 line_sd  line_cg  vdd] \
       [list XLIM_XMLR   $P 0.5 5    1 lim_lz   ib_ea    vdd] \
       [list XLIM_XMLF1  $P 0.5 40   1 lim_lf   vss      vdd] \
@@ -638,10 +638,10 @@ pin vdd metal6 $pass(xvdd) [expr {$pass(ytop) - 0.5}]
 
 # supply-edge aid's MIM under the spines: its bottom plate meets the vdd
 # spine, its top plate reaches the line_sx spine beyond the plate's edge
-set dcx [expr {$sx(vdd) + 6.0}]
+set dcx [expr {$sx(vdd) + 12.0}]
 set dcy [expr {$my0 + $mim_pitch}]
-mim XLINE_XCD 18 $dcx $dcy
-rect via4 [expr {$sx(vdd) - 0.9}] [expr {$dcy - 7.0}] [expr {$sx(vdd) + 0.9}] [expr {$dcy + 7.0}]
+mim XLINE_XCD $mim_size $dcx $dcy
+rect via4 [expr {$sx(vdd) - 0.9}] [expr {$dcy - 10.0}] [expr {$sx(vdd) + 0.9}] [expr {$dcy + 10.0}]
 set ysx $dcy
 plate_to_spine line_sx [expr {$dcx + 4.0}] $ysx
 
@@ -673,7 +673,7 @@ foreach {net half} $spines {
     set hi {}
     if {[lsearch $ports $net] >= 0} {set lo $ypin}
     switch $net {
-        vdd   {set lo [expr {$dcy - 7.0}]; set hi $yvdd}
+        vdd   {set lo [expr {$dcy - 10.0}]; set hi $yvdd}
         gate  {set hi $ygate}
         sense {set hi $ysense}
         n1    {set lo $yn1}
