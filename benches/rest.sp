@@ -23,7 +23,7 @@ Vam    aid   n1    0
 * n1; its supply current through Vlim is the limit's own current.
 Vlim   vdd   vddl  0
 Eaid   aidr  0     n1    0     1
-XLREP  vddl  0     aidr  x1.xcore.sense  x1.ib_ea  pudl_limit
+XLREP  vddl  0     aidr  x1.xcore.sense  x1.ib_ea  lzr  pudl_limit
 
 .nodeset v(vout)=1.2 v(x1.xcore.lim_lz)={vdd} v(x1.xcore.line_su)={vdd}
 .save v(vout) i(vam) i(vlim)

@@ -720,11 +720,19 @@ Three causes were found by removing parts from the extracted netlist:
   the path in place.
 * The replica pair that gates the path had an offset near its 19 mV window on
   a mismatch seed, so its output rested mid-supply; the pair and its mirrors
-  are four times larger and the window is 29 mV.
+  are four times larger, and the window went to 29 mV and then 50 mV (below).
 
-With those, the trim reading of seed 1 at tt still went to the fallback
-while the supply-edge aid's rising output (XMPUO) was present, and converged
-without it; a stronger threshold on its gate did not change that. The trim
-bench now starts a reading whose plain operating point falls back from the
-node voltages of a 40 us settling run from power-up, which converges to a DC
-solution on that seed; the cause in the aid is not found yet.
+With those, the trim readings and the stability bench's 10 and 20 mA points
+still went to the fallback (or failed) while the supply-edge aid's rising
+output (XMPUO, 11 fingers) was present, and converged without it. A stronger
+threshold on its gate, a longer channel and a current source in series did
+not change that; four of its eleven fingers did. The aid's outputs are now
+four fingers each, and its detector MIM 29 um (1.26 pF) in place of 18 um
+(0.5 pF), so that n1 still follows the supply at a gain near one
+(2 x 4 x 1.26 pF against about 11 pF on n1). The cause in the eleven-finger
+output is not found. The trim bench also starts its reading from the node
+voltages of a 25 us settling run from power-up, since the plain operating
+point went to the fallback on every point before these changes, and three
+slow_cold seeds still did so until the gating window was widened to 2 in
+current (about 50 mV at vout); with the amplifier's own offset and the
+pair's, the gating node rested mid-supply on those seeds.

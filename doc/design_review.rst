@@ -390,7 +390,7 @@ below are on the extracted core unless the entry says otherwise.
        brakes the soft start.
      - serious
      - A replica pair on fb and vref blocks the rise side while vout is
-       about 19 mV low, and the fall side while it is 19 mV high.
+       about 50 mV low, and the fall side while it is 50 mV high.
      - startup bench, rows startup_time, startup_peak,
        startup_peak_vref_first
    * - T5
@@ -444,5 +444,5 @@ below are on the extracted core unless the entry says otherwise.
      - minor
      - Seen on a mismatch seed, whose gating node rested mid-supply (PUDL
        design notes, Section 12.8). The pair is 4u/1u, its mirrors 2u/8u, and
-       the window 1.5 in current, about 29 mV at vout.
+       the window 2 in current, about 50 mV at vout.
      - trim bench (8 seeds a corner)

@@ -161,9 +161,9 @@ output mirror. The devices are listed below.
      - 1u/8u trickles
      - hold the output branch's inner nodes w, ro and fo at a rail at rest
    * - XMGT, XMGA, XMGB and mirrors
-     - 42 nA tail, 4u/1u pair on fb and vref, 2u/8u mirrors, 1.5 ratio
-     - g blocks the rise side while vout is about 29 mV low, h blocks the
-       fall side while it is about 29 mV high
+     - 42 nA tail, 4u/1u pair on fb and vref, 2u/8u mirrors, 2 ratio
+     - g blocks the rise side while vout is about 50 mV low, h blocks the
+       fall side while it is about 50 mV high
 
 3.3 Small-signal analysis
 -------------------------
@@ -200,11 +200,14 @@ Section 12.6). The price is the wake-up: a pull of 0.5 uA cannot move n1 by
 3.4 Supply-edge aid (pudl_lineaid)
 ----------------------------------
 
-A 0.5 pF MIM (18 um) couples vdd into a class-AB node (NMOS diode for a rise,
-NMOS common gate for a fall, each at about 25 nA). Each side copies at 2
+A 1.26 pF MIM (29 um) couples vdd into a class-AB node (NMOS diode for a
+rise, NMOS common gate for a fall, each at about 25 nA). Each side copies at 2
 against a threshold (88 nA on the rising side, 1.35 times its rest input; 75
-nA on the falling side) and drives an output of 11 times into aid, so n1
-follows vdd with no dead zone beyond the threshold. It replaces the slew aid
+nA on the falling side) and drives an output of 4 times into aid, so n1
+follows vdd at a gain near one (2 x 4 x 1.26 pF against about 11 pF) with no
+dead zone beyond the threshold. Outputs of 11 fingers behind a 0.5 pF MIM
+left the extracted core's 10 and 20 mA operating points without a DC
+solution (PUDL design notes, Section 12.8). It replaces the slew aid
 (XCD, XMDD, XMDM, XMDP, XMDO), whose first 0.5 V of an edge was lost. The
 rising side needs no bias: before the bias runs, the threshold is absent and
 the output follows the supply ramp, as the slew aid did.

@@ -561,7 +561,7 @@ XMPB   ib ib vdd vdd {BIAS_LOADS['ib_ea']}
 XDUT   vdd 0 vout fb vref aid sense ib x pudl_edge
 
 .control
-dc Vfb 0.58 0.62 0.5m
+dc Vfb 0.54 0.66 0.5m
 let half = v(vdd)[0]/2
 let fbg = -999
 let fbh = -999
