@@ -686,14 +686,17 @@ X2, finding TR1). A fixed cap of 10 uA gave 26.9 degrees (run X5, commit
 fixed cap of 0.5 uA, which a held pull reaches, gave 55.9 degrees at 1 nF
 against 58.5 degrees with the path at rest (run X6, commit 4616800 with the
 cap at 4u/1u). The fall side then does little for a wake-up from 0.1 mA (313 mV at
-tt against 304 mV without the path), and wakeup_dip stays pending.
+tt against 304 mV without the path), and wakeup_dip stays pending. In the
+full run E8 (commit 3081b53, the gating window at 2) event_margin was 52.1,
+58.1 and 45.7 degrees at tt, slow_cold and fast_hot.
 
 12.7 Current limit in the headroom bench
 ----------------------------------------
 
 The headroom bench's swing run drives the joined core with fb 50 mV low and
 vout held at 1.2 V, so the pass array would carry 85 mA at tt. The current
-limit then lifts n1 to 0.71 V (run X5) and amplifier_low_swing misses. With
+limit then lifts n1 to 0.71 V (run X5; 0.594 V at tt and 1.161 V at fast_hot
+in run E8) and amplifier_low_swing misses. With
 vout held 0.1 V below the supply the pass current falls to 13 mA, but the
 sense fingers, whose drains sit about 1 V lower than the array's, stay in
 saturation, so the sense copy still passes the limit's trip and n1 stays at

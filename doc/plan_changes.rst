@@ -238,14 +238,19 @@ the 1.5 uA that the architecture, Section 8.3, allows.
 
    * - Addition
      - Current
-   * - Load-edge path (three trickles, common gate, gating pair and mirrors)
-     - about 0.6 uA
+   * - Load-edge path (three trickles, common gate, gating pair and mirrors,
+       the push cap's sense copy at 1/11 of the sense current)
+     - about 0.7 uA
    * - Supply-edge aid (reference, input node, two threshold branches)
-     - about 0.15 uA
-   * - Current limit (one branch at 0.1 mA)
-     - about 1 nA
+     - about 0.18 uA
+   * - Current limit (one branch and its floor at 0.1 mA)
+     - a few nA
    * - Slew aid removed
      - 0
+
+The quiescent bench reads 29.24 uA at tt in run E8 against 27.81 uA before
+the additions (run E7), 1.43 uA for the three, within the 1.5 uA and the
+30 uA stretch row.
 
 3.7 The review's rules
 ----------------------
