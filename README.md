@@ -175,7 +175,13 @@ tests/faults/edge_threshold.patch puts the load-edge path's rise-side
 threshold sink on ground, so its rest input reaches n1, and is caught by
 rest_current_n1.
 
-E9_PARAGRAPH
+Run E9 had passed its 313 unit tests and drawn the core, and was still in
+the model bench of `signoff run signoff/pudl.toml`, when this section was
+written; its verdict, the planted faults' outcome and its wall time are not
+claimed here. Run E8's `.ci/run` took 1960 s before it was stopped during
+the faults, so CI is not yet shown to stay within 30 minutes: the trim
+reading now starts from a 25 us settling run, and the model bench's loop
+runs at 10 and 20 mA go to a slower second start.
 
 ## 3. Layout
 
