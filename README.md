@@ -175,13 +175,15 @@ tests/faults/edge_threshold.patch puts the load-edge path's rise-side
 threshold sink on ground, so its rest input reaches n1, and is caught by
 rest_current_n1.
 
-Run E9 had passed its 313 unit tests and drawn the core, and was still in
-the model bench of `signoff run signoff/pudl.toml`, when this section was
-written; its verdict, the planted faults' outcome and its wall time are not
-claimed here. Run E8's `.ci/run` took 1960 s before it was stopped during
-the faults, so CI is not yet shown to stay within 30 minutes: the trim
-reading now starts from a 25 us settling run, and the model bench's loop
-runs at 10 and 20 mA go to a slower second start.
+Run E9 ended with SIGNOFF OPEN for signoff/pudl.toml (every failing row and
+the sense_ratio fault, whose row has no slow_cold value, stand in
+signoff/pending; the edge_threshold, adapt_diode and substrate_tie faults were
+caught) and SIGNOFF PASS for signoff/pudl_core.toml (zero DRC errors, LVS
+match, buffer_stability), with a wall time of 2674 s on 8 cores. That is
+past the 30 minutes that CI aims at: the trim reading now starts from a
+25 us settling run, and the model bench's loop runs at 10 and 20 mA go to a
+slower second start. In run E9 the release peaked at 1.426 to 1.466 V and
+release_overshoots read 1 to 2 over the three corners.
 
 ## 3. Layout
 
