@@ -16,16 +16,31 @@ inside the pass array, so the gate pole stays above the loop crossover from
 tail and folding sinks scale with the same sense current. A 4-bit trim moves
 the output in 4 mV steps.
 
-The core (amplifier, buffer, pass array, Miller and slew-aid capacitors) is
-drawn and signed off on its extracted netlist. The bias generator and the
-divider are schematic. Every device is an sg13_hv MOS, an rppd resistor or a
-cap_cmim capacitor.
+The core (amplifier, buffer, pass array, Miller capacitor and the transient
+path of load-edge path, supply-edge aid and current limit) is drawn and signed
+off on its extracted netlist. The bias generator and the divider are
+schematic. Every device is an sg13_hv MOS, an rppd resistor or a cap_cmim
+capacitor.
 
-The figures of this datasheet come from run E7 and the runs it names, all
-before the transient path (load-edge path, supply-edge aid and current
-limit) replaced the slew aid. The README gives the sign-off figures of the
-design with the transient path; this datasheet is brought up to that design
-next.
+Runs E8 and E9 are of the circuit that ships. Runs E7, S4, A2 and B2 came
+before the transient path (load-edge path, supply-edge aid and current limit)
+replaced the slew aid. The following figures are run E8's (or run E9's where
+named): Section 1.1's trimmed error, model agreement and drawn core; the rows
+startup_time, load_regulation, trimmed_error, untrimmed_error,
+buffer_stability, amplifier_low_swing, line_step_peak, recovery_peak and
+model_agreement in Section 2.2, and amplifier_low_swing in Section 2.3; the
+start-up and load regulation figures of Sections 3.4 and 3.5; and Section 6.5.
+Where run E8 gives no figure for one of these, none is given. Every other
+figure, and every curve, is still run E7's or that of the run it names (S4,
+A2, B2). Each run E7 figure left in the tables of Section 2.2 lies within a
+tenth of run E8's figure for its row where run E8 gives one; run E8 gives none
+for the undershoot, the phase margins and the supply rejection rows, the trim
+residues per seed, the output capacitor runs and the bursty load. The
+schematic figures of run S4 are of the retired circuit and are not compared
+with run E8. The rows that came with the transient path (event_margin,
+release_settling, release_overshoots, line_step_dip, rest_current_n1,
+limit_idle_ua and short_circuit_ma) are not tabled here; the README's table of
+run E8 gives them.
 
 1.1 Features
 ------------
@@ -37,14 +52,15 @@ The main figures are listed below, each from the run named in Section 2.1.
   1 nF on the output (run A2, extracted core, small signal only).
 * Quiescent current 27.81 uA at 0.1 mA, tt, divider and bias included
   (run E7, extracted core).
-* Output error after trim at most 4.37 mV over three corners, eight mismatch
-  seeds, -40 to 125 C and 2.25 to 2.75 V (run E7, extracted core).
+* Output error after trim at most 3.52 mV over three corners, eight mismatch
+  seeds, -40 to 125 C and 2.25 to 2.75 V (run E8, extracted core).
 * Undershoot 152.9 mV at tt and 183.6 mV worst on a 1 to 20 mA step with
   1 us edges (run E7, extracted core).
-* Drawn core of 52,311 um2 with zero DRC errors and an LVS match (run E7).
+* Drawn core, with the transient path, at zero DRC errors and an LVS match
+  (run E9).
 * Real-number SystemVerilog model for Verilator, its parameters from block
-  simulations at each corner, within 7.0 % of the extracted core on the 1 to
-  20 mA undershoot (run E7).
+  simulations at each corner, within 16.7 % of the extracted core on the 1 to
+  20 mA undershoot (16.684 % at fast_hot, run E8).
 
 1.2 Block diagram
 -----------------
@@ -176,20 +192,36 @@ signoff/pudl.limits.toml.
      - ``.ci/run`` on a fresh clone of commit b3ad1b5 with an empty HOME,
        1508 s on 8 cores. SIGNOFF OPEN for signoff/pudl.toml (every failed
        row pending), SIGNOFF PASS for signoff/pudl_core.toml, all three
-       planted faults caught. Its decks wrote the curves of Section 3.
+       planted faults caught. Its decks wrote the curves of Section 3. It
+       predates the transient path.
+     - extracted core
+   * - E8
+     - ``.ci/run`` of 2026-12-25 on a fresh clone of commit 3081b53 with an
+       empty HOME, stopped during the planted faults once the rows of
+       signoff/pudl.toml were judged: it gives their figures (the README's
+       table of run E8) but no verdict. Its circuits are those that ship.
+     - extracted core
+   * - E9
+     - ``.ci/run`` on a fresh clone of commit 32021fa with an empty HOME,
+       2674 s on 8 cores, with the circuits of run E8. SIGNOFF OPEN for
+       signoff/pudl.toml (every failed row, and the planted fault
+       sense_ratio, pending), SIGNOFF PASS for
+       signoff/pudl_core.toml; the planted faults edge_threshold,
+       adapt_diode and substrate_tie caught.
      - extracted core
    * - S4
      - ``signoff sim signoff/pudl.toml BENCHES --schematic --corner
-       tt,slow_cold,fast_hot`` on commit e869ced, outside CI. The circuits
-       are unchanged since.
+       tt,slow_cold,fast_hot`` on commit e869ced, outside CI. It predates
+       the transient path.
      - schematic
    * - A2
-     - ``make application`` on commit 706993b, outside CI. The circuits, the
-       core and benches/cload.sp are unchanged since.
+     - ``make application`` on commit 706993b, outside CI. It predates the
+       transient path.
      - extracted core
    * - B2
      - ``make model-burst PARAMS=FILE SEED=1`` on commit b3ad1b5, outside CI,
-       with FILE the parameter file of run E7's model bench at tt.
+       with FILE the parameter file of run E7's model bench at tt. It
+       predates the transient path.
      - model
 
 "Extracted core" is pudl_core from its Magic extraction (wiring capacitance,
@@ -205,15 +237,21 @@ drawn GDS.
 The tables below were generated by scripts/datasheet_tables.py (``make
 datasheet RUN_DIR=... RUN=...``) from run E7's spec/values.csv and report.json
 of both configurations, with each row's limit from the configuration and its
-included limits file, and pasted here unchanged. The typical figure is the tt
+included limits file, and pasted here. The rows startup_time, load_regulation,
+trimmed_error, untrimmed_error, buffer_stability, amplifier_low_swing,
+line_step_peak, recovery_peak and model_agreement were then rewritten by hand
+with run E8's figures, as signoff's table of run E8 and signoff/pending of
+commit 32021fa give them, each naming run E8; a tt figure that run E8 does not
+give is withdrawn. The status of every row that stands in signoff/pending was
+set by hand to what run E8 and that list give. The typical figure is the tt
 figure, or the range over the tt points for rows with mismatch seeds. The
 worst figure is the one nearest to or farthest past the limit over the
 corners, or the largest where a row has no limit. A pending row's reason is
-the one signoff/pending gave in that run, shortened to its cause.
+the one signoff/pending gives now, shortened to its cause.
 
-The rows of configuration pudl in run E7 are listed below.
+The rows of configuration pudl in runs E7 and E8 are listed below.
 
-.. list-table:: Configuration pudl, run E7
+.. list-table:: Configuration pudl, runs E7 and E8
    :header-rows: 1
    :widths: 34 12 12 18 10 14
 
@@ -243,24 +281,25 @@ The rows of configuration pudl in run E7 are listed below.
 
        worst \|VOUT - 1.2 V\| from 0.1 to 20 mA with the code that the trim procedure picked at 10 mA, 2.5 V and 27 C
      - at most 18 mV
-     - 0.44 to 2.17 mV
-     - 4.37 mV (slow_cold, -40 C, 2.25 V, seed 1)
+     - not given by run E8
+     - 3.52 mV (slow_cold, -40 C, 2.25 V, seed 7, run E8)
      - extracted core
      - met
    * - ``untrimmed_error``
 
        reported, not bound: the trim reading at code 0 less 1.2 V
      - none
-     - 0.44 to 4.93 mV
-     - 4.97 mV (slow_cold, 125 C, 2.25 V, seed 7)
+     - not given by run E8
+     - 8.89 mV (the largest over the corners, seeds, temperatures and
+       supplies; run E8 names no point for it)
      - extracted core
      - stretch, reported
    * - ``load_regulation``
 
        \|VOUT(0.1 mA) - VOUT(20 mA)\|
      - at most 10 mV
-     - 1.088 mV
-     - 2.478 mV (slow_cold)
+     - not given by run E8
+     - 2.4789 mV (slow_cold, run E8); 0.38919 mV at fast_hot (run E8)
      - extracted core
      - met
    * - ``phase_margin_light``
@@ -270,7 +309,7 @@ The rows of configuration pudl in run E7 are listed below.
      - 70.12 deg
      - 63.69 deg (fast_hot)
      - extracted core
-     - met
+     - met in run E7; pending in run E8, no slow_cold figure
    * - ``phase_margin_heavy``
 
        loop broken at the buffer input, 20 mA, 500 pF
@@ -278,13 +317,13 @@ The rows of configuration pudl in run E7 are listed below.
      - 81.84 deg
      - 81.54 deg (fast_hot)
      - extracted core
-     - met
+     - met in run E7; pending in run E8, no slow_cold figure
    * - ``buffer_stability``
 
        local loop of the super source follower: 10 mV input step into the pass gate, at its 0.1 mA and 20 mA bias
      - at most 20 %
-     - 17.08 %
-     - 17.14 % (slow_cold)
+     - 19.428 % (run E8)
+     - 19.428 % (tt, run E8); 18.946 % the least
      - extracted core
      - met
    * - ``undershoot``
@@ -302,7 +341,7 @@ The rows of configuration pudl in run E7 are listed below.
      - 44.85 dB
      - 44.02 dB (fast_hot)
      - extracted core
-     - met
+     - met in run E7; pending in run E8, no slow_cold figure
    * - ``psrr_100k``
 
        100 kHz, 10 mA load
@@ -329,8 +368,8 @@ The rows of configuration pudl in run E7 are listed below.
 
        from the start of a 10 us supply ramp until VOUT stays within 2% of its final value
      - at most 50 us
-     - 13.16 us
-     - 17.73 us (slow_cold)
+     - not given by run E8
+     - 20.427 us (slow_cold, run E8)
      - extracted core
      - met
    * - ``startup_peak``
@@ -353,8 +392,8 @@ The rows of configuration pudl in run E7 are listed below.
 
        \|model - transistors\| / transistors on the 1 to 20 mA undershoot, model parameters from block simulations at the same corner
      - at most 25 %
-     - 6.36 %
-     - 6.969 % (fast_hot)
+     - not given by run E8
+     - 16.684 % (fast_hot, run E8); 10.683 % the least
      - extracted core
      - met
    * - ``release_peak``
@@ -364,7 +403,7 @@ The rows of configuration pudl in run E7 are listed below.
      - 1.47 V
      - 1.514 V (fast_hot)
      - extracted core
-     - unmet, pending: three attempts in the design notes (Load release) left it unmet
+     - unmet, pending: six recorded attempts on the load-edge path left it unmet; the detector's nodes carry 60 to 120 fF of wiring on the extracted core, so the path acts late
    * - ``wakeup_dip``
 
        fall of VOUT below its level before a 0.1 to 20 mA load step with a 1 us edge
@@ -372,7 +411,7 @@ The rows of configuration pudl in run E7 are listed below.
      - 304.3 mV
      - 373.6 mV (fast_hot)
      - extracted core
-     - unmet, pending: a load rise from 0.1 mA slews at the light-load tail and buffer floor
+     - unmet, pending: the fall side's pull is capped at 0.5 uA to keep the light-load margin, so a load rise from 0.1 mA still slews at the light-load tail
    * - ``divider_step_min``
 
        smallest output step between adjacent trim codes, signed, so a swapped tree fails
@@ -425,10 +464,10 @@ The rows of configuration pudl in run E7 are listed below.
 
        lowest amplifier output with fb 50 mV below vref, the buffer and pass array as its load
      - at most 0.25 V
-     - 0.0795 V
-     - 0.1372 V (fast_hot)
+     - 0.594 V (run E8)
+     - 1.1605 V (fast_hot, run E8)
      - extracted core
-     - met
+     - missed, pending: the swing run drives the pass array past the current limit's trip, so the limit lifts n1 as it is built to
    * - ``pass_drive``
 
        pass current into 1.2 V with the buffer input at 0.25 V, behind the 1 ohm supply feed
@@ -449,18 +488,18 @@ The rows of configuration pudl in run E7 are listed below.
 
        highest VOUT when the supply steps from 2.25 to 2.75 V in 1 us at 0.1 mA
      - at most 1.32 V
-     - 1.511 V
-     - 1.539 V (slow_cold)
+     - 1.341 V (run E8)
+     - 1.3419 V (slow_cold, run E8)
      - extracted core
-     - unmet, pending: n1 cannot follow a 0.5 V/us supply edge at 0.1 mA (PUDL design review findings, Section 4, F1)
+     - unmet, pending: n1 lags the first 100 mV of the edge, with the supply-edge aid's outputs at 4 fingers for the operating points
    * - ``recovery_peak``
 
        highest VOUT after the supply returns from a sag into dropout (1.0 to 2.0 V, held 5 to 20 us, 1 and 10 us return edges) at 12 kOhm and 60 Ohm; the digital domain sees a return from a dip as it sees a power-up, whose ceiling is 1.32 V
      - at most 1.32 V
-     - 1.915 V
-     - 2.121 V (fast_hot)
+     - 1.402 V (run E8)
+     - 1.7594 V (fast_hot, run E8)
      - extracted core
-     - unmet, pending: after a supply sag n1 and the pass gate sit about 1 V low and the pass device is overdriven while the supply returns
+     - unmet, pending: the supply-edge aid keeps the pass device's overdrive of the dropout state while the supply returns, and the current limit does not act at the 1 mA that the return needs
    * - ``model_undershoot``
 
        the model's undershoot on the 1 to 20 mA step with 1 us edges
@@ -494,9 +533,12 @@ The rows of configuration pudl in run E7 are listed below.
      - drawn layout
      - met
 
-The rows of configuration pudl_core in run E7 are listed below.
+The row of configuration pudl_core is listed below. Run E8 stopped before
+this configuration; run E9 signed it off (SIGNOFF PASS), and no figure of
+that run is quoted here. Its deck, benches/buffer_step.sp, is the one that
+gives the row buffer_stability of configuration pudl above.
 
-.. list-table:: Configuration pudl_core, run E7
+.. list-table:: Configuration pudl_core, run E9
    :header-rows: 1
    :widths: 34 12 12 18 10 14
 
@@ -510,26 +552,35 @@ The rows of configuration pudl_core in run E7 are listed below.
 
        local loop of the super source follower on the drawn core: 10 mV step at the buffer input into the pass gate, at its 0.1 mA and 20 mA bias
      - at most 20 %
-     - 17.08 %
-     - 17.14 % (slow_cold)
+     - not given
+     - not given
      - extracted core
-     - met
+     - met (run E9)
 
-Four rows of the regulator are unmet in run E7 and stand in signoff/pending:
-the peak after a load release (release_peak), the dip on a load rise from
-0.1 mA (wakeup_dip), the peak on a 0.5 V/us supply edge (line_step_peak) and
-the peak after a supply sag into dropout (recovery_peak). The status column
-gives the cause of each as the pending list states it. The model rows
-(model_agreement, model_undershoot, model_testbench) compare the model with
-the extracted core at each corner, as Section 6 describes.
+In run E8 these rows of the regulator stand unmet in signoff/pending: the peak
+after a load release (release_peak), the dip on a load rise from 0.1 mA
+(wakeup_dip), the peak on a 0.5 V/us supply edge (line_step_peak), the peak
+after a supply sag into dropout (recovery_peak), the lowest amplifier output
+(amplifier_low_swing) and the count of excursions after a release
+(release_overshoots, a row of the transient path). At slow_cold the stability
+and supply rejection benches' 20 mA operating points have no DC solution on
+the extracted core, so phase_margin_light, phase_margin_heavy and psrr_10k
+give no slow_cold figure in run E8 and stand in signoff/pending as well; their
+figures above are run E7's. The status column gives the cause of each tabled
+row as the pending list states it. The model rows (model_agreement,
+model_undershoot, model_testbench) compare the model with the extracted core
+at each corner, as Section 6 describes.
 
 2.3 Sign-off rows, schematic
 ----------------------------
 
 The schematic figures of run S4 are listed below, as given in the project's
-results table for that run. No limit differs from Section 2.2. The model
-rows, which compare the model with the extracted core, and the layout rows
-were not run on the schematic.
+results table for that run. Run S4 predates the transient path, and no
+schematic run of the circuit that ships is quoted here; the row
+amplifier_low_swing gives run E8's figures on the extracted core instead,
+since the current limit of the transient path changes it. No limit differs
+from Section 2.2. The model rows, which compare the model with the extracted
+core, and the layout rows were not run on the schematic.
 
 .. list-table:: Configuration pudl, run S4, schematic
    :header-rows: 1
@@ -613,8 +664,8 @@ were not run on the schematic.
      - 365.4 (fast_hot)
    * - amplifier_low_swing (V)
      - at most 0.25, own
-     - 0.0795
-     - 0.1372 (fast_hot)
+     - 0.594 (run E8, extracted core)
+     - 1.1605 (fast_hot, run E8, extracted core); missed, pending
    * - pass_drive (mA)
      - at least 24, own
      - 84.51
@@ -659,17 +710,20 @@ were not run on the schematic.
 .. [#fallback] At slow_cold on the schematic, the regulation bench's 0.1 mA
    point and the stability bench's 0.1 mA operating point came from ngspice's
    transient fallback in run S4, so those two figures are not DC solutions.
-   The worst column gives the worst of the DC solutions beside them. The
-   extracted core converges at every point (PUDL design notes, Section 10.5).
+   The worst column gives the worst of the DC solutions beside them. On the
+   extracted core of the circuit that ships, the stability and supply
+   rejection benches' 20 mA operating points at slow_cold have no DC solution
+   (run E8; PUDL design notes, Section 12.8), so an operating point of the
+   whole regulator can need ngspice's transient fallback.
 
 3. Typical curves
 =================
 
 The curves below were drawn by scripts/datasheet_plots.py (``make datasheet
 RUN_DIR=... RUN=E7``) from run E7, whose decks wrote each curve into its run
-folder. Every figure quoted beside a curve is a printed figure of run E7
-unless it is said to be read from a curve. All curves are at tt and code 0
-unless named otherwise.
+folder, before the transient path. Every figure quoted beside a curve is a
+printed figure of run E7 unless it is said to be read from a curve or names
+run E8. All curves are at tt and code 0 unless named otherwise.
 
 3.1 Loop gain
 -------------
@@ -739,8 +793,10 @@ release_peak row (run E7).
 
 The supply ramps from 0 to 2.5 V in 10 us, starting at 1 us, into 12 kOhm
 (0.1 mA) and 60 Ohm (20 mA), with the reference ramping with the supply and
-with it settled before. vout settles within 2 % in 13.16 us and peaks at
-1.212 V, the worst of the four cases (run E7).
+with it settled before. vout peaks at 1.212 V, the worst of the four cases
+(run E7). In run E8 the start-up settles within 2 % in 20.427 us at
+slow_cold, the worst corner; that run gives no tt figure, and none is given
+here.
 
 .. figure:: plots/startup.png
 
@@ -750,8 +806,9 @@ with it settled before. vout settles within 2 % in 13.16 us and peaks at
 3.5 Output against load
 -----------------------
 
-The load is swept from 0.1 to 20 mA at code 0. vout falls by 1.088 mV at tt,
-2.478 mV at slow_cold and 0.479 mV at fast_hot (run E7).
+The load is swept from 0.1 to 20 mA at code 0. In run E8 vout falls by
+2.4789 mV at slow_cold and 0.38919 mV at fast_hot; that run gives no tt
+figure, and none is given here.
 
 .. figure:: plots/regulation.png
 
@@ -1240,40 +1297,17 @@ model with Verilator in its run folder, runs it on the 1 to 20 mA step with
 1 us edges from the parameters of that corner, runs the same step on the
 whole regulator with the extracted core, and takes both undershoots with
 the same measurement (vout at 19.9 us less the lowest vout from 20 to 60 us).
-The table below was generated by scripts/datasheet_tables.py from run E7 and
-pasted unchanged. The model is within 7.0 % of the transistors at every
-corner, against the 25 % of the model_agreement row. The model's own
-undershoot (model_undershoot, at most 250 mV) and its testbench
-(model_testbench, no failed check) are met at every corner in run E7.
+In run E8 the model is within 10.683 to 16.684 % of the transistors over
+the three corners, 16.684 % at fast_hot, against the 25 % of the
+model_agreement row. The model's own undershoot (model_undershoot, at most
+250 mV) lies from 126.36 to 160.77 mV, 160.77 mV at fast_hot, and its
+testbench (model_testbench) gives no failed check at any corner in run E8.
+Run E8's table names the corner of neither least figure and gives no
+transistors' undershoot, so no table per corner is given.
 
 The planted fault of the model (tests/faults/adapt_diode.patch, the
-amplifier's adapt diode drawn with 50 fingers instead of 5) is caught by
-model_undershoot in run E7. Under it the model's undershoot is 261.2 mV at
-tt, 256.2 mV at slow_cold and 290.6 mV at fast_hot, against 253.2, 245.4
-and 271.9 mV of the transistors (extracted core).
-
-The model's undershoot on the 1 to 20 mA step against the transistors' in run E7 is listed below.
-
-.. list-table:: Model agreement, run E7
-   :header-rows: 1
-   :widths: 16 28 28 28
-
-   * - Corner
-     - Model undershoot (mV)
-     - Transistors' undershoot (mV)
-     - Error (%)
-   * - tt
-     - 143.2
-     - 152.9
-     - 6.36
-   * - slow_cold
-     - 130.6
-     - 135.4
-     - 3.495
-   * - fast_hot
-     - 170.8
-     - 183.6
-     - 6.969
+amplifier's adapt diode drawn with 50 fingers instead of 5) is caught in
+run E9; no figure of that fault run is quoted here.
 
 6.6 Bursty load
 ---------------

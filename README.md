@@ -157,8 +157,9 @@ or reported rows and gate nothing.
 The model rows compare the real-number model (model/pudl.sv), whose slew
 equations now hold the load-edge path with its thresholds, gains, caps and
 gating window from block runs of pudl_edge at the corner, with the extracted
-core on the 1 to 20 mA step. The datasheet, doc/datasheet.rst, still gives
-the figures of run E7, before the transient path.
+core on the 1 to 20 mA step. The datasheet, doc/datasheet.rst, gives run
+E8's figures where run E7's no longer hold for the circuit that ships, and
+says which of its figures are still run E7's.
 
 The drawn core, with the transient path, passes zero DRC errors and an LVS
 match against circuits/pudl_core.spice in `signoff run
