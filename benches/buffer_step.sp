@@ -46,10 +46,6 @@ Rhold   n1     bin_l  1g
 Vcm     vdd    vddc   0
 XCORE   vddc   0      vout   fb     vref   n1     bin    ib_ea  ib_buf  n1  pudl_core
 
-* the limit and supply-edge aid branch nodes rest at vdd; started at 0 V the
-* solver can miss the -40 C operating point
-.nodeset v(xcore.lim_lz)={vdd} v(xcore.line_su)={vdd}
-
 * The configurations' rshunt option keeps the cut-off follower's sweep points
 * DC solutions at -40 C (see the note beside it in signoff/pudl.toml).
 

@@ -9,20 +9,19 @@ PUDL load capacitor range: loop broken at the buffer input, Tian's two injection
 
 Vsup   vsup  0  {vdd}
 Vrefs  vrefs 0  0.6
-.param iload=0.1m
 
-* The pins' own Cload is set to {cload} after every reset, as a reset brings
-* back its 500 pF; .csparam hands the value to the control block.
+* The pins' own Cload is set to {cload} by an alter; .csparam hands the value
+* to the control block.
 .param cload=500p
 .csparam cload_value = {cload}
 * the digital domain draws 0.1 mA as 12 kOhm, the rest through a sink
 Rkeep  vout  0  12k
-* The sink folds back to zero as vout falls to 0 V (half at 55 mV), as a
-* real load does. At 1.2 V tanh(12) is 1 to 1e-10 and its conductance is
-* 3e-11 S, so the loop sees an ideal sink. With an ideal source the extracted
-* core's 20 mA operating point at slow_cold settled with vout at -21 V, far
-* outside the models' range.
-Bload  vout  0  i = {iload-0.1m} * tanh(v(vout) / 0.1)
+* The sink, set by v(sinkset) in amps, folds back to zero as vout falls to
+* 0 V, as in the stability bench; at 1.2 V it is the ideal sink. The load is
+* set by altering Vsink, not by a parameter and a reset, because a reset also
+* drops the transient operating-point settings below.
+Vsink  sinkset 0 0
+Bload  vout  0  i = v(sinkset) * tanh(v(vout) / 0.1)
 
 * voltage probe in series from n1 to bin, current probe into n1; both are
 * zero at DC, so the operating point is that of the closed loop
@@ -31,18 +30,25 @@ Iz     0     n1  dc 0 ac 0
 
 X1 vdd 0 vout vref trim0 trim1 trim2 trim3 n1 bin n1 pudl_open
 
-* the limit and supply-edge aid branch nodes rest at vdd; started at 0 V the
-* solver can miss the -40 C operating point
-.nodeset v(vout)=1.2 v(x1.xcore.lim_lz)={vdd} v(x1.xcore.line_su)={vdd}
-
 .control
 set wr_singlescale
 set wr_vecnames
+* The operating point is ngspice's transient operating point alone: the
+* circuit starts from zero with the supply on and runs 100 us in steps of at
+* most 100 ns, about five times the start-up's settling. At slow_cold gmin
+* and source stepping find no operating point of the extracted core and
+* leave a start from which the transient fails too (PUDL design notes,
+* Section 12.9).
+optran 0 0 0 100n 100u 0
+alter Cload = $&cload_value
 
+set sinks = ( 0 0.9m 9.9m 19.9m )
+set index = 0
 foreach il 0.1m 1m 10m 20m
-  alterparam iload=$il
-  reset
-  alter Cload = $&cload_value
+  let next = $index + 1
+  set index = "$&next"
+  set sink = $sinks[$index]
+  alter Vsink dc = $sink
   let cload_pf = @cload[capacitance] * 1e12
 
   * voltage injection

@@ -16,7 +16,9 @@ Rkeep  vout  0  12k
 
 X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
 
-.nodeset v(vout)=1.2 v(x1.xopen.xcore.lim_lz)={vdd} v(x1.xopen.xcore.line_su)={vdd}
+* the output pin starts at its set point; nothing inside pudl is started, as
+* an integrator's deck starts nothing there
+.nodeset v(vout)=1.2
 .save v(vout)
 
 .control

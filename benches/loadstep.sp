@@ -21,9 +21,9 @@ Bload  vout  0  i = v(ctl) * tanh(v(vout) / 0.1)
 
 X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
 
-* the limit and supply-edge aid branch nodes rest at vdd; started at 0 V the
-* solver can miss the -40 C operating point
-.nodeset v(vout)=1.2 v(x1.xopen.xcore.lim_lz)={vdd} v(x1.xopen.xcore.line_su)={vdd}
+* the output pin starts at its set point; nothing inside pudl is started, as
+* an integrator's deck starts nothing there
+.nodeset v(vout)=1.2
 
 .option method=gear
 .save v(vout)

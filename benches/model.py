@@ -259,19 +259,9 @@ def measure_parameters(runs: Runs, kinds: dict[str, str], vdd: float) -> tuple[d
            f"regulator_dc: supply less load current, line fit over 0.1 to 20 mA ({whole})")
 
     # whole regulator, loop
-    # At -40 C an operating point of the loop can fail every stepping method,
-    # so a load that fails is run once more, started from the DC sweep's whole
-    # solution at that load; a second failure stops the bench.
     for index, load in enumerate(LOOP_LOADS):
-        name, outputs = f"regulator_loop_{index}", (f"loop_{index}.txt",)
-        try:
-            runs.run(name, blocks.regulator_loop(header, netlist, index, load), outputs)
-        except BlockError as problem:
-            point = dc["points"][index]
-            note(f"{problem}; run again from the DC sweep's point {point}")
-            with reading("block run regulator_dc"):
-                starts = blocks.sweep_starts((folder / "regulator_dc.raw").read_text(), point)
-            runs.run(f"{name}_from_sweep", blocks.regulator_loop(header, netlist, index, load, starts), outputs)
+        runs.run(f"regulator_loop_{index}", blocks.regulator_loop(header, netlist, index, load),
+                 (f"loop_{index}.txt",))
     with reading("block run regulator_loop"):
         loop = regulator_loop_figures(folder)
     for index, load in enumerate(LOOP_LOADS):

@@ -20,13 +20,16 @@ Bsink  vout  0  i = v(sinkset) * tanh(v(vout) / 0.1)
 
 X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
 
-* the limit and supply-edge aid branch nodes rest at vdd; started at 0 V the
-* solver can miss the -40 C operating point
-.nodeset v(vout)=1.2 v(x1.xopen.xcore.lim_lz)={vdd} v(x1.xopen.xcore.line_su)={vdd}
-
 .control
 set wr_singlescale
 set wr_vecnames
+* The operating point is ngspice's transient operating point alone: the
+* circuit starts from zero with the supply on and runs 100 us in steps of at
+* most 100 ns, about five times the start-up's settling. At slow_cold gmin
+* and source stepping find no operating point of the extracted core and
+* leave a start from which the transient fails too (PUDL design notes,
+* Section 12.9).
+optran 0 0 0 100n 100u 0
 
 op
 let vop = v(vout)

@@ -25,7 +25,9 @@ Vlim   vdd   vddl  0
 Eaid   aidr  0     n1    0     1
 XLREP  vddl  0     aidr  x1.xcore.sense  x1.ib_ea  lzr  pudl_limit
 
-.nodeset v(vout)=1.2 v(x1.xcore.lim_lz)={vdd} v(x1.xcore.line_su)={vdd}
+* the output pin starts at its set point; nothing inside pudl is started, as
+* an integrator's deck starts nothing there
+.nodeset v(vout)=1.2
 .save v(vout) i(vam) i(vlim)
 
 .control

@@ -209,6 +209,12 @@ signoff/pudl.limits.toml.
        signoff/pudl_core.toml; the planted faults edge_threshold,
        adapt_diode and substrate_tie caught.
      - extracted core
+   * - X11, X12
+     - ``signoff sim signoff/pudl.toml stability`` (X11) and ``psrr`` (X12)
+       ``--corner tt,slow_cold,fast_hot``, outside CI, on the circuits of run
+       E8 and the benches that start no node inside pudl (PUDL design notes,
+       Section 12.9).
+     - extracted core
    * - S4
      - ``signoff sim signoff/pudl.toml BENCHES --schematic --corner
        tt,slow_cold,fast_hot`` on commit e869ced, outside CI. It predates
@@ -309,7 +315,7 @@ The rows of configuration pudl in runs E7 and E8 are listed below.
      - 70.12 deg
      - 63.69 deg (fast_hot)
      - extracted core
-     - met in run E7; pending in run E8, no slow_cold figure
+     - met in run E7; no slow_cold figure in run E8; met at slow_cold in run X11
    * - ``phase_margin_heavy``
 
        loop broken at the buffer input, 20 mA, 500 pF
@@ -317,7 +323,7 @@ The rows of configuration pudl in runs E7 and E8 are listed below.
      - 81.84 deg
      - 81.54 deg (fast_hot)
      - extracted core
-     - met in run E7; pending in run E8, no slow_cold figure
+     - met in run E7; no slow_cold figure in run E8; met at slow_cold in run X11
    * - ``buffer_stability``
 
        local loop of the super source follower: 10 mV input step into the pass gate, at its 0.1 mA and 20 mA bias
@@ -341,7 +347,7 @@ The rows of configuration pudl in runs E7 and E8 are listed below.
      - 44.85 dB
      - 44.02 dB (fast_hot)
      - extracted core
-     - met in run E7; pending in run E8, no slow_cold figure
+     - met in run E7; no slow_cold figure in run E8; met at slow_cold in run X12
    * - ``psrr_100k``
 
        100 kHz, 10 mA load
@@ -562,14 +568,18 @@ after a load release (release_peak), the dip on a load rise from 0.1 mA
 (wakeup_dip), the peak on a 0.5 V/us supply edge (line_step_peak), the peak
 after a supply sag into dropout (recovery_peak), the lowest amplifier output
 (amplifier_low_swing) and the count of excursions after a release
-(release_overshoots, a row of the transient path). At slow_cold the stability
-and supply rejection benches' 20 mA operating points have no DC solution on
-the extracted core, so phase_margin_light, phase_margin_heavy and psrr_10k
-give no slow_cold figure in run E8 and stand in signoff/pending as well; their
-figures above are run E7's. The status column gives the cause of each tabled
-row as the pending list states it. The model rows (model_agreement,
-model_undershoot, model_testbench) compare the model with the extracted core
-at each corner, as Section 6 describes.
+(release_overshoots, a row of the transient path). In run E8
+phase_margin_light, phase_margin_heavy and psrr_10k gave no slow_cold figure:
+ngspice's gmin and source stepping find no 20 mA operating point of the
+extracted core at slow_cold, and the benches then started nodes inside pudl.
+The benches now take that point from ngspice's transient operating point,
+started from zero, and at slow_cold give 74.30 and 82.90 degrees at 0.1 and 20
+mA (run X11) and 45.13 dB at 10 kHz (run X12), both on the extracted core
+(PUDL design notes, Section 12.9); their figures above are run E7's. The
+status column gives the cause of each tabled row as the pending list states
+it. The model rows (model_agreement, model_undershoot, model_testbench)
+compare the model with the extracted core at each corner, as Section 6
+describes.
 
 2.3 Sign-off rows, schematic
 ----------------------------
@@ -711,10 +721,11 @@ core, and the layout rows were not run on the schematic.
    point and the stability bench's 0.1 mA operating point came from ngspice's
    transient fallback in run S4, so those two figures are not DC solutions.
    The worst column gives the worst of the DC solutions beside them. On the
-   extracted core of the circuit that ships, the stability and supply
-   rejection benches' 20 mA operating points at slow_cold have no DC solution
-   (run E8; PUDL design notes, Section 12.8), so an operating point of the
-   whole regulator can need ngspice's transient fallback.
+   extracted core of the circuit that ships, ngspice's gmin and source
+   stepping find no 20 mA operating point at slow_cold (run E8; PUDL design
+   notes, Section 12.9), so an operating point of the whole regulator can need
+   ngspice's transient operating point, started from zero with the supply on
+   (``optran 0 0 0 100n 100u 0``), as the benches take it.
 
 3. Typical curves
 =================
@@ -794,9 +805,9 @@ release_peak row (run E7).
 The supply ramps from 0 to 2.5 V in 10 us, starting at 1 us, into 12 kOhm
 (0.1 mA) and 60 Ohm (20 mA), with the reference ramping with the supply and
 with it settled before. vout peaks at 1.212 V, the worst of the four cases
-(run E7). In run E8 the start-up settles within 2 % in 20.427 us at
-slow_cold, the worst corner; that run gives no tt figure, and none is given
-here.
+(run E7, extracted core). In run E8 the start-up settles within 2 % in
+20.427 us at slow_cold, the worst corner (extracted core); that run gives no
+tt figure, and none is given here.
 
 .. figure:: plots/startup.png
 
@@ -807,8 +818,8 @@ here.
 -----------------------
 
 The load is swept from 0.1 to 20 mA at code 0. In run E8 vout falls by
-2.4789 mV at slow_cold and 0.38919 mV at fast_hot; that run gives no tt
-figure, and none is given here.
+2.4789 mV at slow_cold and 0.38919 mV at fast_hot (extracted core); that run
+gives no tt figure, and none is given here.
 
 .. figure:: plots/regulation.png
 
@@ -1297,8 +1308,8 @@ model with Verilator in its run folder, runs it on the 1 to 20 mA step with
 1 us edges from the parameters of that corner, runs the same step on the
 whole regulator with the extracted core, and takes both undershoots with
 the same measurement (vout at 19.9 us less the lowest vout from 20 to 60 us).
-In run E8 the model is within 10.683 to 16.684 % of the transistors over
-the three corners, 16.684 % at fast_hot, against the 25 % of the
+In run E8 the model is within 10.683 to 16.684 % of the transistors
+(extracted core) over the three corners, 16.684 % at fast_hot, against the 25 % of the
 model_agreement row. The model's own undershoot (model_undershoot, at most
 250 mV) lies from 126.36 to 160.77 mV, 160.77 mV at fast_hot, and its
 testbench (model_testbench) gives no failed check at any corner in run E8.

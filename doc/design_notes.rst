@@ -739,3 +739,75 @@ point went to the fallback on every point before these changes, and three
 slow_cold seeds still did so until the gating window was widened to 2 in
 current (about 50 mV at vout); with the amplifier's own offset and the
 pair's, the gating node rested mid-supply on those seeds.
+
+12.9 Operating points without starts inside pudl
+------------------------------------------------
+
+The runs named O in this section are ngspice runs, outside CI, of decks taken
+from the folders of run E10 (the fresh-clone ``.ci/run`` of commit bafd097,
+extracted core) and changed as each entry says; runs X11 to X16 are
+``signoff sim signoff/pudl.toml BENCH`` runs of the benches of the commit
+that brought this section: stability (X11) and supply rejection (X12) at the
+three corners, event at slow_cold and fast_hot (X13), trim at slow_cold with
+its eight seeds (X14), buffer step at the three corners (X15, configuration
+pudl_core), and supply rejection at the three corners on a copy with the
+sense_ratio fault's patch (X16).
+
+Failure: the benches, the model bench and the trim bench started the
+limit's and the supply-edge aid's branch nodes (lim_lz, line_su) at vdd with
+nodesets, the trim bench also the divider string and every node of a settling
+run, the model bench every node of its DC sweep. An integrator's deck starts
+nothing inside pudl. With the nodesets, the supply rejection bench's 20 mA
+operating point at slow_cold still settled with vout at 0.137 V and the
+stability bench's failed (run E8, run E10); without them the stability and
+event benches failed at slow_cold as well.
+
+Cause: at slow_cold ngspice's gmin and source stepping find no operating
+point of the whole regulator with the extracted core at 20 mA (run O1), where
+the schematic core converges by gmin stepping (run O2). The extracted netlist
+holds every finger as a device of its own. With the parallel fingers merged
+back into one device each, of the same total width and junction areas, gmin
+stepping converged at -40 C, -39 C and 0 C and at 2.26 V, and failed at
+-30 C; the netlist as extracted failed at all five (run O3). Merging the
+amplifier's devices alone was enough at -40 C, merging the pass array's, the
+buffer's or the sense mirror's alone was not; no one block was found to be
+the cause. ngspice then falls back to its transient operating point, which
+by default runs 10 us from the state that the failed stepping left. From
+there the stability deck's 20 mA point failed ("timestep too small") with
+steps of 10, 30 and 100 ns, while the same run from zero (``optran 0 0 0``)
+converged to vout 1.19734 V, in 26 s with 100 ns steps (run O4). The
+stability bench also changed its load by a parameter and a ``reset``, and a
+reset puts the transient operating point's settings back to their defaults
+(run O4). The hot-plug that this run makes is a real event: the same deck
+run as ``tran 10n 100u uic`` settles within 10 uV of 1.19734 V by 12 us, and
+a 10 us supply ramp into the same load gives 1.19734 V at 30 and 60 us
+(run O5).
+
+Fix: no bench starts a node inside pudl. The stability, supply rejection,
+event and output-capacitor benches, the trim bench's reading and the model
+bench's loop and load-step decks take their operating points from ngspice's
+transient operating point alone, ``optran 0 0 0 100n 100u 0``: the circuit starts from
+zero with the supply on and runs 100 us, five times the 20 us that the
+start-up takes at slow_cold. They change loads by altering a source, never by
+a parameter and a reset. The event bench's 1 kF filter, which took the load-edge
+path's DC current out of n1, cannot settle in 100 us; a servo source now finds
+the operating point, and a fixed source then sinks the current that it
+measured, so the path's AC current stays whole. The trim bench takes its
+reading and its sweeps from such operating points; its 25 us settling run and
+its starts on the divider string are gone. At all 48 slow_cold points its
+readings, codes and trimmed and untrimmed errors equal run E10's (run X14).
+The trim and model benches still fail a run whose operating point came from
+the fallback with ngspice's default settings. The load sweeps of the
+trim and model benches start from gmin stepping, with the 100 us fallback
+should it fail, and follow the load by continuation; with the transient
+operating point alone ngspice made no progress on such a sweep in two
+minutes. The regulation, load step, line step and rest benches keep ngspice's
+own procedure and only a start of vout, a pin, at 1.2 V.
+
+With this, at slow_cold the stability bench gives 74.30 degrees at 0.1 mA
+and 82.90 degrees at 20 mA, and at tt 70.67 and 82.53 degrees, as in run
+X10 (run X11); the supply rejection bench gives 45.13 dB at 10 kHz
+(run X12); the event bench 58.12 degrees at slow_cold and 45.67 degrees at
+fast_hot, as in run E8 (run X13); and the buffer step 18.95 to 19.43 % over
+the three corners, as in run E8 (run X15). With the sense_ratio fault the
+supply rejection falls to 31.78 to 32.14 dB (run X16).

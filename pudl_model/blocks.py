@@ -74,8 +74,9 @@ def bench_load_capacitance(text: str) -> float:
 # Runs
 # =============================================================================
 
-def check_run(name: str, returncode: int, log: str) -> None:
-    """Fail a block run on an ngspice error, a failed measure or the transient fallback."""
+def check_run(name: str, returncode: int, log: str, deck: str = "") -> None:
+    """Fail a block run on an ngspice error, a failed measure or a transient
+    fallback with ngspice's default settings."""
     error = re.search(r"(?im)^\s*error\b.*$", log)
     if error:
         raise BlockError(f"block run {name}: ngspice error: {error.group(0).strip()}")
@@ -85,7 +86,7 @@ def check_run(name: str, returncode: int, log: str) -> None:
     if returncode != 0:
         raise BlockError(f"block run {name}: ngspice exited with {returncode}")
     try:
-        check_log(log, name)
+        check_log(log, name, deck)
     except Fallback as problem:
         raise BlockError(f"block run {name}: {problem}") from None
 
@@ -100,7 +101,7 @@ def run(folder: Path, name: str, deck: str, outputs: tuple[str, ...] = ()) -> st
                           text=True, env=environment)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    check_run(name, done.returncode, log)
+    check_run(name, done.returncode, log, deck)
     for output in outputs:
         if not (folder / output).is_file():
             raise BlockError(f"block run {name}: it wrote no {output}")
@@ -134,18 +135,21 @@ Vrefs  vrefs 0  0.6
 Rkeep  vout  0  12k
 """
 
-# the limit's and the supply-edge aid's branch nodes rest at vdd; started
-# at 0 V the solver can settle with the limit holding the pass device off
-STEADY = ".nodeset v(vout)=1.2 v(x1.xopen.xcore.lim_lz)={vdd} v(x1.xopen.xcore.line_su)={vdd}\n"
+# Nothing inside pudl is started, as an integrator's deck starts nothing
+# there. The operating point of the whole regulator is ngspice's transient
+# operating point alone, as the trim bench sets it (PUDL design notes,
+# Section 12.9).
+OPTRAN = _trim.OPTRAN + "\n"
+OPTRAN_SWEEP = _trim.OPTRAN_SWEEP + "\n"
 
 
 def regulator_dc(header, netlist) -> str:
     return _deck("whole regulator, DC load sweep at code 0", header, netlist, REGULATOR + """
 Iload  vout  0  0
 X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
-""" + STEADY + """
+
 .control
-* the stop lies just past 19.9 mA so that rounding keeps the last point
+""" + OPTRAN_SWEEP + """* the stop lies just past 19.9 mA so that rounding keeps the last point
 dc Iload 0 19.91m 0.1m
 wrdata regulator_dc.txt v(vout) i(vsup) v(x1.n1)
 set filetype=ascii
@@ -173,49 +177,21 @@ wrdata loop_{index}.txt tmag tdeg
 """
 
 
-def regulator_loop(header, netlist, index: int, load: float, starts: tuple[str, ...] = ()) -> str:
-    """One loop load a deck; starts are extra .nodeset lines."""
-    extra = "".join(f"{line}\n" for line in starts)
+def regulator_loop(header, netlist, index: int, load: float) -> str:
+    """One loop load a deck."""
     return _deck(f"whole regulator, loop broken at the buffer input (Tian), {load * 1e3:g} mA",
                  header, netlist, REGULATOR + f"""
-.param iload={load:g}
 * The sink folds back as vout falls to 0 V, so no operating point can settle
 * with vout far below ground.
-Bload  vout  0  i = {{iload-0.1m}} * tanh(v(vout) / 0.1)
+Bload  vout  0  i = {load - 0.1e-3:g} * tanh(v(vout) / 0.1)
 
 * series voltage probe and shunt current probe, both zero at DC
 Vz     bin   n1  dc 0 ac 0
 Iz     0     n1  dc 0 ac 0
 X1 vdd 0 vout vref trim0 trim1 trim2 trim3 n1 bin n1 pudl_open
-.nodeset v(vout)=1.2 v(x1.xcore.lim_lz)={{vdd}} v(x1.xcore.line_su)={{vdd}}
-{extra}
+
 .control
-""" + LOOP_ONE.format(index=index) + ".endc\n", levels=True)
-
-
-# nodes that a source or the sink drives, left out of a start from the sweep
-DRIVEN = re.compile(r"^(vsup|vrefs|t[0-3]s)$")
-
-
-def sweep_starts(raw: str, index: int) -> tuple[str, ...]:
-    """.nodeset lines for the loop deck from one point of the DC sweep's raw file.
-
-    The sweep instantiates pudl, whose n1 is both n1 and bin of the loop deck's
-    pudl_open.
-    """
-    starts = []
-    for node, value in measure.raw_point(raw, index).items():
-        if DRIVEN.match(node):
-            continue
-        if node == "x1.n1":
-            starts += [f".nodeset v(n1)={value:.6g}", f".nodeset v(bin)={value:.6g}"]
-        elif node.startswith("x1.xopen."):
-            starts.append(f".nodeset v(x1.{node[len('x1.xopen.'):]})={value:.6g}")
-        elif not node.startswith("x1."):
-            starts.append(f".nodeset v({node})={value:.6g}")
-    if not any(line.startswith(".nodeset v(n1)=") for line in starts):
-        raise BlockError("block run regulator_dc: its raw file holds no n1")
-    return tuple(starts)
+""" + OPTRAN + LOOP_ONE.format(index=index) + ".endc\n", levels=True)
 
 
 def regulator_startup(header, netlist) -> str:
@@ -241,10 +217,10 @@ def transistor_step(header, netlist) -> str:
 Vctl   ctl   0  pwl(0 0.9m 20u 0.9m 21u 19.9m 60u 19.9m)
 Bload  vout  0  i = v(ctl) * tanh(v(vout) / 0.1)
 X1 vdd 0 vout vref trim0 trim1 trim2 trim3 pudl
-""" + STEADY + """.save v(vout)
+.save v(vout)
 
 .control
-tran 10n 60u
+""" + OPTRAN + """tran 10n 60u
 wrdata transistor_step.txt v(vout)
 .endc
 """, levels=True)

@@ -264,10 +264,11 @@ def test_truncated_raw_fails():
         measure.raw_point(text, 0)
 
 
-def test_sweep_starts_name_the_loop_deck_nodes():
-    starts = blocks.sweep_starts((CASES / "model_sweep_point.txt").read_text(), 0)
-    assert starts == (".nodeset v(vout)=1.2", ".nodeset v(n1)=0.96", ".nodeset v(bin)=0.96",
-                      ".nodeset v(x1.xcore.gate)=2.1")
+def test_loop_deck_starts_no_node_inside_pudl():
+    text = blocks.regulator_loop(Path("h.spice"), "n.spice", 3, 20e-3)
+    starts = [line for line in text.splitlines() if line.lower().startswith((".nodeset", ".ic"))]
+    assert starts == []
+    assert blocks.OPTRAN.strip() in text
 
 
 # =============================================================================

@@ -108,77 +108,29 @@ def test_sweep_without_point_count_fails():
 
 # transient fallback
 
-def test_log_with_transient_fallback_fails():
+def test_log_with_default_transient_fallback_fails():
     with pytest.raises(RuntimeError, match="transient fallback"):
-        bench.check_log((CASES / "trim_fallback.log").read_text(), "reading.sp")
+        bench.check_log((CASES / "trim_fallback.log").read_text(), "reading.sp", "op\n")
+
+
+def test_log_with_the_decks_transient_fallback_passes():
+    deck = bench.READING
+    assert bench.OPTRAN in deck
+    bench.check_log((CASES / "trim_fallback.log").read_text(), "reading.sp", deck)
 
 
 def test_log_without_fallback_passes():
     bench.check_log((CASES / "trim_sweep.log").read_text(), "sweep.sp")
 
 
-# start values on the string
+# decks drive the pins only
 
-def test_string_nodesets_known_answer():
-    lines = bench.string_nodesets((CASES / "trim_string.spice").read_text(), 1.2, "x1.xdiv")
-    assert lines == [".nodeset v(x1.xdiv.a)=0.90000", ".nodeset v(x1.xdiv.b)=0.60000"]
-
-
-def test_string_nodesets_follow_vout():
-    lines = bench.string_nodesets((CASES / "trim_string.spice").read_text(), 2.4, "x1.xdiv")
-    assert lines[1] == ".nodeset v(x1.xdiv.b)=1.20000"
-
-
-def test_string_with_a_branch_fails():
-    text = (CASES / "trim_string.spice").read_text().replace(
-        "XCF vout a", "XRX a c vss rppd w=1u l=5u b=0\nXCF vout a")
-    with pytest.raises(ValueError):
-        bench.string_nodesets(text)
-
-
-def test_open_string_fails():
-    text = (CASES / "trim_string.spice").read_text().replace("XRL1 b vss", "XRL1 b nowhere")
-    with pytest.raises(ValueError):
-        bench.string_nodesets(text)
-
-
-def test_netlist_without_divider_fails():
-    text = (CASES / "trim_string.spice").read_text().replace("pudl_divider", "pudl_other")
-    with pytest.raises(ValueError):
-        bench.string_nodesets(text)
-
-
-# start values from the reading's solution
-
-def test_operating_point_known_answer():
-    voltages = bench.operating_point((CASES / "trim_op_point.txt").read_text())
-    assert voltages["vout"] == pytest.approx(1.20097)
-    assert voltages["x1.xopen.xdiv.nu5"] == pytest.approx(0.94)
-    assert voltages["x1.xopen.xcore.gate"] == pytest.approx(1.52)
-    assert not any("#" in node for node in voltages)
-
-
-def test_solution_nodesets_leave_out_sources_and_code_nodes():
-    lines = bench.solution_nodesets(bench.operating_point((CASES / "trim_op_point.txt").read_text()))
-    assert lines == [
-        ".nodeset v(vout)=1.20097",
-        ".nodeset v(x1.xopen.xdiv.nu5)=0.94",
-        ".nodeset v(x1.xopen.xcore.gate)=1.52",
-    ]
-
-
-@pytest.mark.parametrize("old, new", [
-    ("No. Variables: 9", "No. Variables: 8"),
-    ("No. Points: 1", "No. Points: 2"),
-    ("Values:\n", "Value:\n"),
-    ("\t9.400000000000000e-01\n", ""),
-    ("\t9.400000000000000e-01\n", "\tnan\n"),
-])
-def test_garbled_raw_fails(old, new):
-    text = (CASES / "trim_op_point.txt").read_text()
-    assert old in text
-    with pytest.raises(ValueError):
-        bench.operating_point(text.replace(old, new))
+def test_decks_start_no_node_inside_pudl():
+    text = bench.deck("t", Path("h.spice"), "n.spice", bench.CIRCUIT % {"load": 0}, bench.STARTS,
+                      bench.SWEEP % {"pins": ""})
+    starts = [line for line in text.splitlines() if line.lower().startswith((".nodeset", ".ic"))]
+    assert starts == []
+    assert "uic" not in text.lower()
 
 
 # pins of the picked code

@@ -147,12 +147,25 @@ untrimmed error over the whole sweep of loads, supplies and temperatures.
 
 Every row that fails stands in signoff/pending with its reason: the four
 light-load transients (release_peak, wakeup_dip, line_step_peak,
-recovery_peak), release_overshoots, amplifier_low_swing (the current limit
-acts in the headroom bench's swing run), and, at slow_cold only,
-phase_margin_light, phase_margin_heavy and psrr_10k, whose runs lose their
-20 mA operating point on the extracted core with the transient path in
-(PUDL design notes, Section 12.8). psrr_100k and untrimmed_error are stretch
-or reported rows and gate nothing.
+recovery_peak), release_overshoots and amplifier_low_swing (the current
+limit acts in the headroom bench's swing run). psrr_100k and untrimmed_error
+are stretch or reported rows and gate nothing.
+
+In run E8 phase_margin_light, phase_margin_heavy and psrr_10k had no
+slow_cold value: the benches then started the limit's and the supply-edge
+aid's branch nodes inside pudl with nodesets, and still lost their 20 mA
+operating points on the extracted core. No bench starts a node inside pudl
+any more, as an integrator's deck starts none; the whole-regulator decks that
+need an operating point take ngspice's transient operating point from zero
+with the supply on, 100 us long, since at slow_cold gmin and source stepping
+find none on the extracted core (PUDL design notes, Section 12.9). At
+slow_cold the phase margins are then 74.30 degrees at 0.1 mA and
+82.90 degrees at 20 mA and the supply rejection 45.13 dB at 10 kHz (runs
+X11 and X12, `signoff sim signoff/pudl.toml BENCH --corner
+tt,slow_cold,fast_hot` on the benches of the commit that brought this
+paragraph, extracted core), and the sense_ratio fault is caught by
+psrr_10k, at 31.78 to 32.14 dB over the three corners (run X16, the same
+command on a copy with the fault's patch).
 
 The model rows compare the real-number model (model/pudl.sv), whose slew
 equations now hold the load-edge path with its thresholds, gains, caps and
@@ -168,7 +181,7 @@ the drawing).
 
 Four planted faults are built, each a deliberate test bug applied to a copy:
 tests/faults/sense_ratio.patch shrinks the sense fingers to a tenth and is
-judged by psrr_10k; tests/faults/substrate_tie.patch leaves out the
+caught by psrr_10k; tests/faults/substrate_tie.patch leaves out the
 substrate tie strip of the buffer's NMOS row and is caught by
 lub_tie_distance; tests/faults/adapt_diode.patch draws the amplifier's adapt
 diode with 50 fingers instead of 5 and is caught by model_undershoot;
@@ -181,9 +194,9 @@ the sense_ratio fault, whose row has no slow_cold value, stand in
 signoff/pending; the edge_threshold, adapt_diode and substrate_tie faults were
 caught) and SIGNOFF PASS for signoff/pudl_core.toml (zero DRC errors, LVS
 match, buffer_stability), with a wall time of 2674 s on 8 cores. That is
-past the 30 minutes that CI aims at: the trim reading now starts from a
-25 us settling run, and the model bench's loop runs at 10 and 20 mA go to a
-slower second start. In run E9 the release peaked at 1.426 to 1.466 V and
+past the 30 minutes that CI aims at: the trim reading then started from a
+25 us settling run, and the model bench's loop runs at 10 and 20 mA went to
+a slower second start. In run E9 the release peaked at 1.426 to 1.466 V and
 release_overshoots read 1 to 2 over the three corners.
 
 ## 3. Layout
