@@ -232,7 +232,7 @@ The commands are below.
 
 | command | what it does |
 |---|---|
-| `make` | runs the whole-circuit function bench at tt and prints its figures |
+| `make` | runs the whole-circuit function bench at tt and prints its figures; it exits 1 while wakeup_dip, a row of that bench that stands in signoff/pending, is missed |
 | `make check` | the test command: unit tests, `make layout`, `signoff run signoff/pudl.toml` and `signoff run signoff/pudl_core.toml`, then signoff/pending and the wall time; fails on a failed test or SIGNOFF FAIL |
 | `make layout` | draws the core into build/gds/pudl_core.gds |
 | `make picture` | draws doc/pudl_core_layout.png from the GDS |
